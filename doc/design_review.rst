@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first build, each time by reading the specification
+and the plan and working concrete cases through them. The table keeps every finding, what we did about
+it and what shows it here. R1 to R8 are from the first review; S1 to S3 are from the second, which came
+with the first whole circuit. Runs are named as in doc/verification.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The +-10 uA offset did not close: at ff the plan's 80 uV is already 1.22 nA, input pumping was booked
+       in one range only, and an un-chopped PMOS load needed 20,000 um2 a device.
+     - serious
+     - A third switch set chops the PMOS load. Both ranges are budgeted in current at ff, and ios_na is
+       taken against the run's own transimpedance.
+     - offset_1u and offset_10u, 30 samples at tt, ss and ff; the unit test that feeds the offset
+       measurement 1 nA at the ff transimpedance of 65.5 kOhm
+   * - R2
+     - The demodulator opened during the 100 ns gap, so the folding nodes lost their current and a 0.2 to
+       0.6 V step landed on oa twice a period.
+     - serious
+     - The demodulator and load switches never open together. They are driven from a latch set by PH1 and
+       reset by PH2 with about 4 ns of overlap (see S2).
+     - oa_step_mv in offset_1u and offset_10u
+   * - R3
+     - The shunt Randles cell was left out of the noise row on a slip of a factor of 160, and the series
+       case hides the OTA's floor.
+     - moderate
+     - The rig's sensor is the shunt cell. The noise row takes the worse of the two cells.
+     - noise, both cells, every corner
+   * - R4
+     - With the cell the noise gain at 100 kHz is about 20, so a few mV of pre-chop offset gives tens of mV
+       of ripple at oa.
+     - moderate
+     - Pair and sinks are sized for 0.77 mV 3 sigma by the kit's matching figures. The oa range
+       includes 20 mV of ripple. The offset benches run with the cell.
+     - ripple_mvpp and oa_step_mv in the offset benches; dcsweep at ss. The pre-chop offset measured
+       with the chopped load included is 1.45 mV 3 sigma, which is open.
+   * - R5
+     - The low-pass gave 24 dB at 100 kHz at ff, against 30 dB.
+     - moderate
+     - Two sections of 100 kOhm into 161 pF and 350 kOhm into 40 pF, 30.7 dB at ff on the block bench.
+     - ac_1u at ss; ripple_1u and ripple_10u at ff
+   * - R6
+     - A static 2 pF is no ADC. A sampler reset between acquisitions shares charge with the last filter
+       capacitor and needs tens of microseconds to recover, which no bench saw.
+     - moderate
+     - The rig's ADC is a 2 pF behind an hv transmission gate, reset before each acquisition. The
+       staircases read the held samples (see S1).
+     - dcsweep and sine benches on the held samples; sampler_1u and sampler_10u
+   * - R7
+     - RANGE had no make-before-break mechanism. With one inverter both force paths are off at once, and
+       the new series switch conducts before its shunt releases, shorting oa to VCM.
+     - moderate
+     - Interlocked, skewed drivers per range: the new shunts release, the new force and sense paths close,
+       then the old ones open.
+     - rangestep (settle_us as a project row, glitch_mv printed)
+   * - R8
+     - The offset rows at three corners are 180 samples of about 0.7 ms, and the crossing list had ff cold.
+     - moderate
+     - Equal staircase steps, 0.6 ms offset samples, CPU time recorded per bench. The crossings are ff at
+       85 C and 3.0 V, both passive swaps, sf and fs.
+     - CPU time per bench in doc/verification.rst. The crossing runs of the whole circuit are not done
+       yet and are on the pending list.
+   * - S1
+     - The low-pass cannot recharge the sampler in 20 us: the kick leaves 1.5 % FS at tt, and because the
+       sampler starts at VCM the error is proportional to the signal, so the best-fit rows hide it.
+     - serious
+     - The acquisition is specified and benched at 200 us, which 4 kS/s allows. The sampler is reset to
+       VDD and VSS on alternate levels, so an error shows as a zigzag that no fit removes. The first
+       capacitor of the low-pass is 161 pF, which holds the error to 0.038 % FS at ss on the block bench.
+     - sampler_1u and sampler_10u (project rows, every corner); lowpass_adc block bench
+   * - S2
+     - If every demodulator switch conducts during the gap, the NMOS cascode sources are tied and their
+       mismatch steers current the same way in every gap: 100 uV of un-chopped offset at 100 ns, 2.5 times
+       that at 250 ns.
+     - serious
+     - The latch holds the old phase through a gap of any length. The input chopper's dummies keep the
+       charge on the floating gates small.
+     - offset_gap_10u (project row, 1 us gap, ff, 10 samples)
+   * - S3
+     - An ADC clocked with the chopper samples every 25 periods at the same point of the ripple, so half
+       the ripple reads as offset (7.6 nA in the 10 uA range at ff at the 1 mV ripple limit).
+     - moderate
+     - The port table asks for a sample period of n + 1/2 chopping periods (3.92 kS/s for 25.5) and the
+       mean of consecutive pairs. The benches sample at that rate.
+     - pair_1u and pair_10u (project rows: the ripple left in such a pair mean, 30 samples at three
+       corners)

@@ -1,0 +1,98 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first whole circuit, with its cause and the fix.
+
+Blocks
+------
+
+OTA and output stage
+~~~~~~~~~~~~~~~~~~~~
+
+- **Sinks and load in triode at the first operating point.** The folding nodes sat at 0.13 V and the load
+  had 0.07 V across it. Both cascode-bias diodes were resized.
+- **Phase margin 53 deg in the full loop gain.** The load-gate mirror pole and the right half-plane zero
+  of the Miller capacitors were the cause. The load went from 80/4 to 40/2, a 3 kOhm rppd was put in
+  series with each Miller capacitor, and the capacitors went from 5 to 6.5 pF.
+- **Input noise 22.5 nV/rtHz with a 12 uA tail.** The tail went to 16 uA and the sinks to 11 uA, giving
+  18.4 nV/rtHz at tt.
+- **No headroom for the NMOS cascode at ff** (gn at 0.41 V). The output devices went from W = 500 to
+  200 um, which raises gn, and the PMOS cascode-bias diode went from W = 5 to 3 um.
+- **Latch overlap of 0.1 ns** with a plain NAND latch. Slow buffers (L = 4 um) in the cross-coupling
+  give about 4 ns of make-before-break.
+- **Operating point lost in static benches** once the slow buffers were in. The static benches set the
+  latch nodes by .nodeset.
+
+Chopper and bias
+~~~~~~~~~~~~~~~~
+
+- **Pumping read 0.10 nA** in the chopper bench because ca and cb started away from VCM and dumped
+  0.43 pC onto Cdl, whose 1 ms decay held WE off VCM. Starting the clock in phase 1 removed it.
+- **Stacked cascodes at ss and 3.0 V** left 0.19 V on one cascode and the operating point failed. The
+  PMOS cascode bulks were tied to their sources.
+- **Start-up pull-up of L = 100 um,** beyond the 10 um layout limit, and ramp runs that stopped with
+  'timestep too small'. A diode-stack bleed replaced it.
+- **Core left at zero current** at ss, -20 C, with the 1 ms ramp, because the bleed lifted the sense node
+  to only 1.2 V, below the kick device's threshold. Two inverters now drive the kick device rail to rail.
+- **Ramps alone did not test the start-up,** since the core started by coupling. The start-up bench has a
+  third case with the core held at zero current and VDD already up.
+- **Start-up restarts from a held core** were first tried with the kick device from pg to VSS, which
+  left the operating point unsolved in static benches. The kick device now joins the two diodes of the
+  core (pg to n1), and the self-biased cascodes were dropped for long devices, whose outputs move 1.3 to
+  2.9 % over 3.0 to 3.6 V.
+
+Feedback and low-pass
+~~~~~~~~~~~~~~~~~~~~~
+
+- **Ratio 3 sigma of 0.442 %** over 30 seeds with W = 5 um units, against 0.38 %. W = 6 um gives 0.367 %.
+- **Leakage of 14 pA into WE at ff** with equal inner and outer T-gate halves. Smaller inner halves give
+  7.8 pA.
+- **No release margin** on a RANGE edge: a strong PMOS in the enable gate let the new switch start to
+  close as its shunt released. The gate was re-skewed to trip near 1 V, and the handover pull-up was
+  weakened to keep 3.3 ns of handover margin at ff.
+- **Low-pass too small for the sampler.** Two rhigh sections with a 40 pF last capacitor could not
+  recover from the 2 pF kick to 0.05 % FS within 200 us at ss. The first capacitor went to 161 pF, which
+  keeps most of the kick in the fast mode.
+
+Benches
+-------
+
+- **ADC sampler read 1.8 mV high** at 2.5 V. The 2/4 um transmission gate with a 10 ns turn-off left its
+  channel charge on the 2 pF. A 0.5/1 um gate turning off over 500 ns leaves 0.05 to 0.3 mV.
+- **Operating point with the loop open.** The rig's clock started with both phases low, so WE sat at
+  2.4 V at t = 0. PH1 now starts high.
+- **Control-language errors.** ngspice's let does not take unit suffixes (1u), and a vector of one
+  analysis is not visible from the next. The decks use plain exponents, plot-qualified names or files.
+- **65 s per ratio sample.** Four resets read the kit's models four times. The ratio deck changes the
+  current by alter and resets once for the other range.
+- **Noise analysis refused its input source** ('has no AC value') when the source had no ac on its line.
+- **Chopped transients took 28 s per 150 us** at reltol = 1e-4. At 1e-3 they ran three times faster and
+  moved the output averages by 3 uV, but more runs stopped, and even the transient operating point failed
+  in some mismatch samples. The decks keep 1e-4 and use trtol = 30, which saves a third of the time points.
+- **'Timestep too small' at clock edges** in about one chopped run in three. The node named was always
+  the first one that the solver checks, because from the first failed attempt on every node was NaN (seen
+  with ngspice's debug output), so cutting the step could not recover the run. Tolerances, the trapezoidal
+  method, itl4 = 100, the KLU solver, ideal resistors in place of rhigh and rppd, removing the ADC and
+  removing the chopper dummies each moved the failures but did not end them, and neither did a 1 ohm
+  shunt link in place of 1 mOhm. Nearly all the failures fell on the edge that starts a period of the
+  clock's pulse sources (the PH2 rise, once the PH1 fall). Five short cases that stopped at 135 to 155 us
+  ran through 1.5 ms, and a 10.7 ms staircase that stopped at 4.1 ms ran through, once the clocks were
+  piecewise-linear sources repeated from a flat part of the period. One offset run in 30 still stopped
+  4 ns into a rising edge, so every clock edge now has a corner (a breakpoint) every 2 ns. The
+  1 fF-on-every-node option (cshunt) was dropped with it.
+- **Operating points failed in static benches** once the latch had its slow buffers and once the range
+  logic was interlocked, mostly after a phase or range change by alter. The static decks set the latch,
+  range logic and loop nodes by .nodeset for the phase and range at hand, and change phase and range by
+  alterparam with a reset.
+- **Whole-circuit power-up stopped** with 'timestep too small' in the first 15 us of a VDD ramp, while
+  the OTA's own bias nodes came up, whatever the tolerances, integration method or host pins (VCM, the
+  electrode and the clocks ramped with VDD). The start-up bench now ramps the bias alone, with the mirror
+  inputs and gate loads that it drives in the OTA and the output stage. The whole-circuit ramp is open.
+- **Sample readings stuck at the first value.** A measure named like the node (held) replaced the node's
+  vector, so every later reading returned the first one. The measure is now named sample.
+- **Offset read 0.1 nA off in the 1 uA range at tt,** because the output had not settled from the
+  un-chopped operating point (10 mV at oa, 50 us time constant). The offset is now extrapolated from three
+  window means (Aitken), and ripple and pair error are taken against a one-period running mean.
+- **The voltage-injection loop gain read about 8 deg high,** because the OTA gate (2 pF) loads the 4 kOhm
+  chopper switch at the crossover. The loop bench also injects a current at the same point and combines
+  the two ratios.
