@@ -88,13 +88,14 @@ xcell NODE VEL rig_randles
 * 2 pF behind an hv transmission gate. Acquisitions of tacq start at tstart and repeat every tsamp.
 * The gate turns off over 500 ns, so that most of the channel charge goes back to OUT.
 * Before each one the capacitor is reset for 10 us to VCM (pre = 0), or to VDD and VSS in turn,
-* changing every tpre (pre = 1).
+* changing every tpre (pre = 1). The reset is also on from t = 0 to the first acquisition. With the
+* capacitor floating between two off gates, the operating point failed at -20 C.
 .subckt rig_adc OUT HELD VDD VSS params: tstart=55u tsamp=255u tacq=200u pre=1 tpre=255u
 .param treset = 10u
 vacq acq VSS pulse(0 {vdd} {tstart} 10n 500n {tacq} {tsamp})
 vacqb acqb VSS pulse({vdd} 0 {tstart} 10n 500n {tacq} {tsamp})
-vreset reset VSS pulse(0 {vdd} {tstart - treset - 100n} 10n 10n {treset} {tsamp})
-vresetb resetb VSS pulse({vdd} 0 {tstart - treset - 100n} 10n 10n {treset} {tsamp})
+vreset reset VSS pulse({vdd} 0 {tstart - 100n} 10n 10n {tsamp - treset - 20n} {tsamp})
+vresetb resetb VSS pulse(0 {vdd} {tstart - 100n} 10n 10n {tsamp - treset - 20n} {tsamp})
 vlevel level VSS pulse({pre > 0 ? vdd : vcm} {pre > 0 ? 0 : vcm} {tstart - treset - 200n + tpre} 1n 1n {tpre - 2n} {2 * tpre})
 xsample_n OUT acq HELD VSS sg13_hv_nmos w=0.5u l=0.45u
 xsample_p OUT acqb HELD VDD sg13_hv_pmos w=1u l=0.4u

@@ -88,6 +88,9 @@ Benches
   the OTA's own bias nodes came up, whatever the tolerances, integration method or host pins (VCM, the
   electrode and the clocks ramped with VDD). The start-up bench now ramps the bias alone, with the mirror
   inputs and gate loads that it drives in the OTA and the output stage. The whole-circuit ramp is open.
+- **No operating point at -20 C** in any bench at the ss corner, with gmin and source stepping failing
+  too. The ADC's 2 pF sat between two off gates at t = 0, held only by sub-femtoampere leakage. The
+  reset switch now holds it from t = 0 to the first acquisition.
 - **Sample readings stuck at the first value.** A measure named like the node (held) replaced the node's
   vector, so every later reading returned the first one. The measure is now named sample.
 - **Offset read 0.1 nA off in the 1 uA range at tt,** because the output had not settled from the
