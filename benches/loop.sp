@@ -29,14 +29,14 @@ foreach range 1 0
     let link = 1 + $series * 1e9
     alter @r.xsensor.rlink[resistance] = $&link
     alter @v.xdut.vga[acmag] = 1
-    ac dec 20 1 100meg
+    ac dec 20 1m 100meg
     let ratio = -v(xdut.ca) / v(xdut.ga)
     let real = real(ratio)
     let imaginary = imag(ratio)
     wrdata loop_r{$range}_s{$series}_p1_voltage.txt real imaginary
     alter @v.xdut.vga[acmag] = 0
     alter @i.xdut.iga[acmag] = 1
-    ac dec 20 1 100meg
+    ac dec 20 1m 100meg
     let ratio = i(v.xdut.vga) / (1 - i(v.xdut.vga))
     let real = real(ratio)
     let imaginary = imag(ratio)
@@ -53,14 +53,14 @@ foreach range 1 0
     let link = 1 + $series * 1e9
     alter @r.xsensor.rlink[resistance] = $&link
     alter @v.xdut.vgb[acmag] = 1
-    ac dec 20 1 100meg
+    ac dec 20 1m 100meg
     let ratio = -v(xdut.cb) / v(xdut.gb)
     let real = real(ratio)
     let imaginary = imag(ratio)
     wrdata loop_r{$range}_s{$series}_p2_voltage.txt real imaginary
     alter @v.xdut.vgb[acmag] = 0
     alter @i.xdut.igb[acmag] = 1
-    ac dec 20 1 100meg
+    ac dec 20 1m 100meg
     let ratio = i(v.xdut.vgb) / (1 - i(v.xdut.vgb))
     let real = real(ratio)
     let imaginary = imag(ratio)

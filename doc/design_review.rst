@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before and during the first build, each time by reading the specification
 and the plan and working concrete cases through them. The table keeps every finding, what we did about
 it and what shows it here. R1 to R8 are from the first review; S1 to S3 are from the second, which came
-with the first whole circuit. Runs are named as in doc/verification.rst.
+with the first whole circuit. Runs are named as in the Verification document.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ with the first whole circuit. Runs are named as in doc/verification.rst.
      - moderate
      - Equal staircase steps, 0.6 ms offset samples, CPU time recorded per bench. The crossings are ff at
        85 C and 3.0 V, both passive swaps, sf and fs.
-     - CPU time per bench in doc/verification.rst. The crossing runs of the whole circuit are not done
+     - CPU time per bench in the Verification document. The crossing runs of the whole circuit are not done
        yet and are on the pending list.
    * - S1
      - The low-pass cannot recharge the sampler in 20 us: the kick leaves 1.5 % FS at tt, and because the

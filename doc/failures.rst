@@ -22,6 +22,13 @@ OTA and output stage
   give about 4 ns of make-before-break.
 - **Operating point lost in static benches** once the slow buffers were in. The static benches set the
   latch nodes by .nodeset.
+- **Loop gain negative at DC, open.** With the loop bench's sweep started at 1 mHz instead of 1 Hz, the
+  return ratio at the OTA gate reads -1e7 at DC at tt (phase -179 deg) and -5e5 at ff, turning to the
+  expected integrator (-90 to -105 deg) above about 0.1 Hz (tt) and 1 Hz (ff). A 1 mV DC step in the
+  injection source confirms it: the gate moves by -0.1 nV. The closed loop is stable (a 10 nA pulse in the
+  static phase settles, and every chopped bench converts), so the loop opened at the gate has a
+  right-half-plane pole, some local loop with a gain above one. It is not found yet, so the stability row
+  stays open. The crossover margin is 67.1 deg at tt and ss.
 
 Chopper and bias
 ~~~~~~~~~~~~~~~~
@@ -88,6 +95,9 @@ Benches
   the OTA's own bias nodes came up, whatever the tolerances, integration method or host pins (VCM, the
   electrode and the clocks ramped with VDD). The start-up bench now ramps the bias alone, with the mirror
   inputs and gate loads that it drives in the OTA and the output stage. The whole-circuit ramp is open.
+- **Two ratio samples in 30 had no operating point** at tt, with gmin and source stepping failing. The
+  shared starting guesses now cover the bias chain, the OTA's inner nodes and the output stage, and both
+  samples solve to the same ratio as with ngspice's noopiter.
 - **No operating point at -20 C** in any bench at the ss corner, with gmin and source stepping failing
   too. The ADC's 2 pF sat between two off gates at t = 0, held only by sub-femtoampere leakage. The
   reset switch now holds it from t = 0 to the first acquisition.
