@@ -15,3 +15,7 @@
 + v(xdut.xota.fold_b)=0.26 v(xdut.xota.top_a)={vdd - 0.22} v(xdut.xota.top_b)={vdd - 0.22}
 + v(xdut.abn)=1.33 v(xdut.abp)={vdd - 1.58} v(xdut.xclass_ab.stack_n)=0.57
 + v(xdut.xclass_ab.stack_p)={vdd - 0.63}
+
+* Straight to gmin stepping: the first plain Newton solve from these guesses failed in two ratio samples
+* at tt and in the 10 uA staircase at ss, and gmin stepping from it did not recover.
+.option noopiter

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first whole circuit, with its cause and the fix.
+Each entry is a failure met while building the first whole circuit, with its cause and the fix. The
+figures were taken while each failure was being fixed: those of a block come from its own bench in
+benches/block at tt unless a corner is named, and those of a bench from that bench at tt.
 
 Blocks
 ------

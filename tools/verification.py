@@ -4,7 +4,6 @@ import argparse
 import csv
 import json
 import re
-import statistics
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -40,19 +39,18 @@ def rows_of(config):
 
 
 def figures(folder):
-    """{row: {corner: [values]}} from values.csv."""
+    """{row: {corner: [values]}} from values.csv. A 3-sigma row is written there as its two bounds."""
     found = defaultdict(lambda: defaultdict(list))
     with open(folder / "spec" / "values.csv") as stream:
         for record in csv.DictReader(stream):
-            corner = record["where"].split()[0]
-            found[record["row"]][corner].append(float(record["value"]))
+            corner = re.match(r"[a-z]+", record["where"])
+            if not corner:
+                sys.exit(f"values.csv: no corner in {record['where']!r}")
+            found[record["row"]][corner[0]].append(float(record["value"]))
     return found
 
 
-def summary(values, statistic):
-    if statistic == "3sigma" and len(values) > 1:
-        mean, sigma = statistics.fmean(values), statistics.stdev(values)
-        return f"{mean - 3 * sigma:.4g} to {mean + 3 * sigma:.4g}"
+def summary(values):
     if len(values) > 1:
         return f"{min(values):.4g} to {max(values):.4g}"
     return f"{values[0]:.4g}"
@@ -91,7 +89,7 @@ def main(argv=None):
         lines += [f"   * - {name}", f"     - {bounds or 'none'}", f"     - {entry.get('unit', '')}"]
         for corner in CORNERS:
             values = table.get(name, {}).get(corner)
-            lines.append(f"     - {summary(values, statistic) if values else 'not run'}")
+            lines.append(f"     - {summary(values) if values else 'not run'}")
         lines.append(f"     - {statistic}" + (f", {entry['samples']} samples" if "samples" in entry else ""))
     lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Runs", "     - CPU minutes"]
     total = 0.0
