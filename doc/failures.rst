@@ -25,12 +25,13 @@ OTA and output stage
 - **Operating point lost in static benches** once the slow buffers were in. The static benches set the
   latch nodes by .nodeset.
 - **Loop gain negative at DC, open.** With the loop bench's sweep started at 1 mHz instead of 1 Hz, the
-  return ratio at the OTA gate reads -1e7 at DC at tt (phase -179 deg) and -5e5 at ff, turning to the
-  expected integrator (-90 to -105 deg) above about 0.1 Hz (tt) and 1 Hz (ff). A 1 mV DC step in the
-  injection source confirms it: the gate moves by -0.1 nV. The closed loop is stable (a 10 nA pulse in the
-  static phase settles, and every chopped bench converts), so the loop opened at the gate has a
-  right-half-plane pole, some local loop with a gain above one. It is not found yet, so the stability row
-  stays open. The crossover margin is 67.1 deg at tt and ss.
+  return ratio at the OTA gate reads -1e7 at DC at tt (phase -179 deg) and -5e5 at ff (signoff sim of the
+  loop bench at each corner), turning to the expected integrator (-90 to -105 deg) above about 0.1 Hz
+  (tt) and 1 Hz (ff). A 1 mV DC step in the injection source confirms it at tt: the gate moves by
+  -0.1 nV. The closed loop is stable (a 10 nA pulse in the static phase settles, and every chopped bench
+  converts), so the loop opened at the gate has a right-half-plane pole, some local loop with a gain
+  above one. It is not found yet, so the stability row stays open. The crossover margin is 67.1 deg at
+  tt and ss (run V1, sweep from 1 Hz).
 
 Chopper and bias
 ~~~~~~~~~~~~~~~~
@@ -88,7 +89,10 @@ Benches
   ran through 1.5 ms, and a 10.7 ms staircase that stopped at 4.1 ms ran through, once the clocks were
   piecewise-linear sources repeated from a flat part of the period. One offset run in 30 still stopped
   4 ns into a rising edge, so every clock edge now has a corner (a breakpoint) every 2 ns. The
-  1 fF-on-every-node option (cshunt) was dropped with it.
+  1 fF-on-every-node option (cshunt) was dropped with it. Whole run V1 then had no such stop in about
+  400 runs, but a 1 kHz sine run at ff in a later whole run stopped the same way at 1.08 ms, in a flat
+  part of the clock. Which of the kit's compiled models first returns NaN is not found yet, so a whole
+  run can still lose a run to it, which voids that row.
 - **Operating points failed in static benches** once the latch had its slow buffers and once the range
   logic was interlocked, mostly after a phase or range change by alter. The static decks set the latch,
   range logic and loop nodes by .nodeset for the phase and range at hand, and change phase and range by
