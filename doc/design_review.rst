@@ -85,7 +85,9 @@ with the first whole circuit. Runs are named as in the Verification document.
      - serious
      - The latch holds the old phase through a gap of any length. The input chopper's dummies keep the
        charge on the floating gates small.
-     - offset_gap_10u (project row, 1 us gap, ff, 10 samples)
+     - offset_gap_10u (project row, 1 us gap, ff, 10 samples): 0.28 to 0.83 nA in run V4, against
+       -0.17 to 0.23 nA for offset_10u at ff. The gap still moves the offset by about 0.5 nA, which is
+       open for study.
    * - S3
      - An ADC clocked with the chopper samples every 25 periods at the same point of the ripple, so half
        the ripple reads as offset (7.6 nA in the 10 uA range at ff at the 1 mV ripple limit).

@@ -90,9 +90,10 @@ Benches
   piecewise-linear sources repeated from a flat part of the period. One offset run in 30 still stopped
   4 ns into a rising edge, so every clock edge now has a corner (a breakpoint) every 2 ns. The
   1 fF-on-every-node option (cshunt) was dropped with it. Whole run V1 then had no such stop in about
-  400 runs, but a 1 kHz sine run at ff in a later whole run stopped the same way at 1.08 ms, in a flat
-  part of the clock. Which of the kit's compiled models first returns NaN is not found yet, so a whole
-  run can still lose a run to it, which voids that row.
+  400 runs, but the 10 uA sine run at ff stopped the same way at 1.08 ms in runs V2 and V3 and when run
+  alone, in a flat part of the clock. Which of the kit's compiled models first returns NaN is not found
+  yet, so a whole run can still lose a run to it, which voids that row. The sine row is on the open items
+  for it.
 - **Operating points failed in static benches** once the latch had its slow buffers and once the range
   logic was interlocked, mostly after a phase or range change by alter. The static decks set the latch,
   range logic and loop nodes by .nodeset for the phase and range at hand, and change phase and range by

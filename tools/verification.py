@@ -89,7 +89,7 @@ def main(argv=None):
         lines += [f"   * - {name}", f"     - {bounds or 'none'}", f"     - {entry.get('unit', '')}"]
         for corner in CORNERS:
             values = table.get(name, {}).get(corner)
-            lines.append(f"     - {summary(values) if values else 'not run'}")
+            lines.append(f"     - {summary(values) if values else 'not measured'}")
         lines.append(f"     - {statistic}" + (f", {entry['samples']} samples" if "samples" in entry else ""))
     lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Runs", "     - CPU minutes"]
     total = 0.0
