@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG = signoff/tia.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest signoff sim pending clean
 
@@ -8,8 +9,9 @@ test: pending pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run, and the target fails if any of them fails
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Typical conversion in both ranges, printed as the benches measure it
 sim:
