@@ -50,7 +50,7 @@ istim we stim pwl(0 {-fs}
 .control
 save v(held) v(vcm) i(vstim)
 let stop = 21 * tstep
-tran 0.5u $&stop
+tran 0.5u $&stop 0 0.1u
 echo "current output" > samples.txt
 let level = 0
 while level < 21

@@ -22,7 +22,7 @@ istim we stim pwl(0 0 300u 0 301u {fs / 2})
 
 .control
 save v(out) v(vcm) v(xdut.oa) i(vstim)
-tran 0.5u 600u
+tran 0.5u 600u 0 0.1u
 let output = v(out) - v(vcm)
 meas tran zero1 avg output from=150u to=200u
 meas tran zero2 avg output from=200u to=250u

@@ -38,7 +38,7 @@ rrange range_source range 1k
 .control
 save v(out) v(xdut.oa)
 let stop = tlead + 8 * tseg
-tran 0.5u $&stop
+tran 0.5u $&stop 0 0.1u
 let out = v(out)
 let oa = v(xdut.oa)
 set wr_singlescale

@@ -22,27 +22,33 @@ vsource VEL VSS dc {vcm}
 * CHOPPING CLOCK
 * 100 kHz, 10 ns edges, a gap of 100 ns between the phases, through 200 ohm. PH1 starts high, so the
 * operating point has the loop closed. With chop = 0 the clock stands still in the given phase (1 or 2).
+* Each phase is a DC level and five pulse sources in series, each a fifth of the swing with 2 ns edges,
+* started 2 ns apart. Their sum is a 10 ns ramp with a corner (a breakpoint) every 2 ns, which keeps the
+* solver's step short while the switches and the phase latch change state. A repeated piecewise-linear
+* source returned wrong values at some repeat instants (Design failures, Benches).
 .subckt rig_clock PH1 PH2 VSS params: chop=1 phase=1 gap=100n
 .param still1 = {phase == 1 ? vdd : 0}
 .param still2 = {phase == 2 ? vdd : 0}
-.param high1 = {chop > 0 ? vdd : still1}
-.param low1 = {chop > 0 ? 0 : still1}
-.param high2 = {chop > 0 ? vdd : still2}
-.param low2 = {chop > 0 ? 0 : still2}
-* Piecewise linear and repeated from 2 us, so that each period starts in a flat part, with a corner every
-* 2 ns inside each edge. Each corner is a breakpoint, which keeps the solver's step short while the switches
-* and the phase latch change state. Chopped runs stopped with 'timestep too small' at edges that began a
-* period of a pulse source, and still at one edge in 30 offset runs without the corners (Design failures).
-vph1 source1 VSS pwl(0 {high1} 2u {high1} {5u - gap - 10n} {high1}
-+ {5u - gap - 10n + 2n} {high1 + 0.2 * (low1 - high1)} {5u - gap - 10n + 4n} {high1 + 0.4 * (low1 - high1)} {5u - gap - 10n + 6n} {high1 + 0.6 * (low1 - high1)} {5u - gap - 10n + 8n} {high1 + 0.8 * (low1 - high1)}
-+ {5u - gap} {low1} 10u {low1}
-+ {10u + 2n} {low1 + 0.2 * (high1 - low1)} {10u + 4n} {low1 + 0.4 * (high1 - low1)} {10u + 6n} {low1 + 0.6 * (high1 - low1)} {10u + 8n} {low1 + 0.8 * (high1 - low1)}
-+ 10.01u {high1} 12u {high1}) r=2u
-vph2 source2 VSS pwl(0 {low2} 2u {low2} 5u {low2}
-+ {5u + 2n} {low2 + 0.2 * (high2 - low2)} {5u + 4n} {low2 + 0.4 * (high2 - low2)} {5u + 6n} {low2 + 0.6 * (high2 - low2)} {5u + 8n} {low2 + 0.8 * (high2 - low2)}
-+ 5.01u {high2} {10u - gap - 10n} {high2}
-+ {10u - gap - 10n + 2n} {high2 + 0.2 * (low2 - high2)} {10u - gap - 10n + 4n} {high2 + 0.4 * (low2 - high2)} {10u - gap - 10n + 6n} {high2 + 0.6 * (low2 - high2)} {10u - gap - 10n + 8n} {high2 + 0.8 * (low2 - high2)}
-+ {10u - gap} {low2} 12u {low2}) r=2u
+.param step1 = {chop > 0 ? vdd / 5 : 0}
+.param step2 = {chop > 0 ? vdd / 5 : 0}
+.param base1 = {chop > 0 ? 0 : still1}
+.param base2 = {chop > 0 ? 0 : still2}
+.param fall1 = {5u - gap - 10n}
+.param rise2 = 5u
+.param low1 = {5u + gap + 8n}
+.param high2 = {5u - gap - 12n}
+vph1 level1 VSS dc {base1}
+vph1a edge1a level1 pulse({step1} 0 {fall1} 2n 2n {low1} 10u)
+vph1b edge1b edge1a pulse({step1} 0 {fall1 + 2n} 2n 2n {low1} 10u)
+vph1c edge1c edge1b pulse({step1} 0 {fall1 + 4n} 2n 2n {low1} 10u)
+vph1d edge1d edge1c pulse({step1} 0 {fall1 + 6n} 2n 2n {low1} 10u)
+vph1e source1 edge1d pulse({step1} 0 {fall1 + 8n} 2n 2n {low1} 10u)
+vph2 level2 VSS dc {base2}
+vph2a edge2a level2 pulse(0 {step2} {rise2} 2n 2n {high2} 10u)
+vph2b edge2b edge2a pulse(0 {step2} {rise2 + 2n} 2n 2n {high2} 10u)
+vph2c edge2c edge2b pulse(0 {step2} {rise2 + 4n} 2n 2n {high2} 10u)
+vph2d edge2d edge2c pulse(0 {step2} {rise2 + 6n} 2n 2n {high2} 10u)
+vph2e source2 edge2d pulse(0 {step2} {rise2 + 8n} 2n 2n {high2} 10u)
 rph1 source1 PH1 200
 rph2 source2 PH2 200
 .ends rig_clock

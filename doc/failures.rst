@@ -92,8 +92,19 @@ Benches
   1 fF-on-every-node option (cshunt) was dropped with it. Whole run V1 then had no such stop in about
   400 runs, but the 10 uA sine run at ff stopped the same way at 1.08 ms in runs V2 and V3 and when run
   alone, in a flat part of the clock. Which of the kit's compiled models first returns NaN is not found
-  yet, so a whole run can still lose a run to it, which voids that row. The sine row is on the open items
-  for it.
+  yet, so a whole run can still lose a run to it, which voids that row. The causes were found later (next
+  entry).
+- **Runs that stopped in saturation and on slewing,** with every node NaN: the 10 uA sine at ff, recovery
+  from overload, a full-scale step at ss and the whole-circuit VDD ramp. Three causes. The repeated
+  piecewise-linear clock (r=) returned a wrong value for one time point at some repeat instants (1.082,
+  1.252 and 1.982 ms and later; in a deck with nothing but the clock PH1 read 0 V there), so the latch and
+  the chopper saw both phases at once. Newton diverged on long steps while the output slewed (the kit's
+  PSP103 has no voltage limiting; casn reached -1.5e8 V in one attempt). ngspice then restarts the cut step
+  of a compiled model from the failed iterate rather than the accepted solution, so the run cannot recover.
+  Each phase of the clock is now a DC level and five pulse sources of a fifth of the swing, started 2 ns
+  apart, and every chopped deck limits the step to 0.1 us. The 10 uA sine at ff then ran through at
+  -0.068 dB (signoff sim, ff). In a 150 us idle run at tt the new clock took 5676 time points against
+  5721 with the old one, and the step limit added 19 % (6758).
 - **Operating points failed in static benches** once the latch had its slow buffers and once the range
   logic was interlocked, mostly after a phase or range change by alter. The static decks set the latch,
   range logic and loop nodes by .nodeset for the phase and range at hand, and change phase and range by
