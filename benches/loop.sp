@@ -1,11 +1,11 @@
 wimsense-tia: loop gain at the OTA gate, both ranges, both chopper phases, shunt and series cell
-.include ../ip/tia.spice
+.include probed.spice
 .include rig.spice
 
 * CIRCUIT
 .param phase = 1
 .param rng = 1
-xdut vdd 0 we vcm ph1 ph2 range out tia
+xdut vdd 0 we vcm ph1 ph2 range out tia_probed
 xsupply vdd 0 rig_supply
 xvcm vcm 0 rig_vcm
 xvel vel 0 rig_vel

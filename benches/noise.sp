@@ -1,5 +1,5 @@
 wimsense-tia: input-referred current noise, +-1 uA range, shunt and series cell (estimate)
-.include ../ip/tia.spice
+.include probed.spice
 .include rig.spice
 
 * CIRCUIT
@@ -8,7 +8,7 @@ wimsense-tia: input-referred current noise, +-1 uA range, shunt and series cell 
 * The chopper stands still in phase 1. Both stimulus sources are present; the one of the other case is 0 A.
 * The amplifier's noise is referred to the loop's input by the ratio of the responses at OUT to the gate
 * probe and to the stimulus. The noise analyses land in the plots noise1, noise3 and noise5.
-xdut vdd 0 we vcm ph1 ph2 range out tia
+xdut vdd 0 we vcm ph1 ph2 range out tia_probed
 xsupply vdd 0 rig_supply
 xvcm vcm 0 rig_vcm
 xvel vel 0 rig_vel

@@ -12,13 +12,7 @@ xbias VDD VSS ibp_ota ibn_ota ibp_ab ibn_ab bias
 
 * CHOPPED CORE
 xchopper VDD VSS WE VCM PH1 PH2 ca cb chopper
-* Probes for the loop bench, which injects a voltage in series and a current into the gate that
-* carries WE in the static phase. Both are zero in every other bench.
-vga ga ca dc 0 ac 0
-vgb gb cb dc 0 ac 0
-iga 0 ga dc 0 ac 0
-igb 0 gb dc 0 ac 0
-xota VDD VSS ga gb PH1 PH2 gp gn ibp_ota ibn_ota abp abn ota
+xota VDD VSS ca cb PH1 PH2 gp gn ibp_ota ibn_ota abp abn ota
 xclass_ab VDD VSS gp gn oa ibp_ab ibn_ab abp abn class_ab
 
 * FEEDBACK AND FILTER
@@ -27,7 +21,8 @@ xlowpass sense OUT VSS lowpass
 
 * SUPPLY DECOUPLING
 * The chopper and latch edges draw their charge from here rather than through the supply pin's route.
-xdecap VDD VSS cap_cmim w=80u l=80u ; 9.6 pF
+xdecap1 VDD VSS cap_cmim w=56.6u l=56.6u ; 4.8 pF each, two cells since the kit's largest is 8 pF
+xdecap2 VDD VSS cap_cmim w=56.6u l=56.6u
 
 * WIRE LOADS
 cw_we WE VSS 30f        ; pad to chopper and feedback, 300 um

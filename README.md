@@ -9,7 +9,7 @@ I_WE positive when current leaves the WE pin into the cell. The RANGE pin select
 ```
           PH1 PH2                                               RANGE
              |                                                    |
- WE --+--[chopper]--vga/vgb--[ota]--gp/gn--[class_ab]-- oa --[feedback]-- sense --[lowpass]-- OUT --> ADC
+ WE --+--[chopper]--ca/cb----[ota]--gp/gn--[class_ab]-- oa --[feedback]-- sense --[lowpass]-- OUT --> ADC
       |   NMOS switches,     PMOS pair,    Monticelli          force and sense
  VCM -+   half-size dummies  demodulator   control, Miller     T-gates per range,
       |                      and chopped   capacitors          11 rhigh units,
