@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG = signoff/tia.toml
+BLOCKS = benches/block/blocks.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff sim pending clean
+.PHONY: test pytest signoff sim pending blocks crossings clean
 
 test: pending pytest signoff
 
@@ -16,6 +17,19 @@ signoff:
 # Typical conversion in both ranges, printed as the benches measure it
 sim:
 	signoff sim $(CONFIG) dcsweep_1u dcsweep_10u --corner tt
+
+# Runs outside CI, recorded in doc/verification.rst: the block benches at the three corners, and each
+# block's shortest bench with the whole circuit's at the crossings
+blocks:
+	mkdir -p build
+	signoff sim $(BLOCKS) bias_op bias_startup chopper_ron chopper_leak ota_offset ota_chop feedback_ron \
+		feedback_rt feedback_ratio feedback_range lowpass_ac lowpass_adc lowpass_noise \
+		--corner tt,ss,ff -j 2 --out build/blocks | tee build/blocks.log
+
+crossings:
+	mkdir -p build
+	signoff sim $(BLOCKS) bias_op chopper_ron feedback_ron lowpass_ac points loop \
+		--corner ff_3v0,ss_bcs,ff_wcs,sf,fs -j 2 --out build/crossings | tee build/crossings.log
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,10 +1,4 @@
-* bias operating point, supply and temperature
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3
+wimsense-tia block bench: bias operating point, supply and temperature
 .include ../../ip/bias.spice
 
 vsupply VDD 0 dc {vdd}

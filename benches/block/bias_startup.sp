@@ -1,10 +1,4 @@
-* bias start-up with VDD ramped in 10 us and in 1 ms
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3
+wimsense-tia block bench: bias start-up with VDD ramped in 10 us and in 1 ms
 .include ../rig.spice
 .include ../../ip/bias.spice
 

@@ -1,10 +1,4 @@
-* chopper leakage into WE, clock standing in either phase
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block bench: chopper leakage into WE, clock standing in either phase
 .include ../rig.spice
 .include ../../ip/chopper.spice
 
@@ -34,5 +28,8 @@ dc vvcm 1.4 1.6 0.1
 let ileak1_pa = i(vel)*1e12
 let ileak2_pa = i(vel2)*1e12
 print v(VCM) ileak1_pa ileak2_pa
+let leak_phase1_pa = vecmax(abs(ileak1_pa))
+let leak_phase2_pa = vecmax(abs(ileak2_pa))
+print leak_phase1_pa leak_phase2_pa
 .endc
 .end

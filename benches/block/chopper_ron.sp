@@ -1,10 +1,4 @@
-* chopper on-resistance of the four switches at the VCM level
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block bench: chopper on-resistance of the four switches at the VCM level
 .include ../rig.spice
 .include ../../ip/chopper.spice
 

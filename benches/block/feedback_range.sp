@@ -1,9 +1,4 @@
-feedback range change under a closed loop at plus and minus 0.5 uA
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block bench: feedback range change under a closed loop at plus and minus 0.5 uA
 .csparam vdd={vdd}
 .csparam vcm={vcm}
 .option method=gear reltol=1e-4

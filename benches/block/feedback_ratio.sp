@@ -1,12 +1,6 @@
-feedback ratio of the two transimpedances, one mismatch sample
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block bench: feedback ratio of the two transimpedances, one mismatch sample
 .csparam vdd={vdd}
 .csparam vcm={vcm}
-.option seed=1
 .option reltol=1e-5
 .include ../../ip/feedback.spice
 

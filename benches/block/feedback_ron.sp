@@ -1,9 +1,4 @@
-feedback force and sense switch resistance over the oa range
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block bench: feedback force and sense switch resistance over the oa range
 .csparam vdd={vdd}
 .option reltol=1e-5
 .include ../../ip/feedback.spice

@@ -1,9 +1,4 @@
-feedback transimpedance against the string value and leakage into WE, both ranges
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block bench: feedback transimpedance against the string value and leakage into WE, both ranges
 .csparam vdd={vdd}
 .csparam vcm={vcm}
 .option reltol=1e-5

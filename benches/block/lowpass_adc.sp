@@ -1,9 +1,4 @@
-lowpass driving the host sampler, held value against the settled output at plus and minus full scale
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block bench: lowpass driving the host sampler, held value against the settled output at plus and minus full scale
 .csparam vcm={vcm}
 .option method=gear reltol=1e-5
 .include ../../ip/lowpass.spice

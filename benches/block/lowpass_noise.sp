@@ -1,9 +1,4 @@
-lowpass resistor noise referred to the input of the 1 MOhm range
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block bench: lowpass resistor noise referred to the input of the 1 MOhm range
 .option sparse
 .include ../../ip/lowpass.spice
 

@@ -1,11 +1,5 @@
-* ota and class_ab in a chopped stand-in TIA loop, 100 kOhm range, shunt cell, zero input
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
-.temp 27
-.option seed=1
-.param vdd=3.3 vcm=1.5 rscale=1.0 rf=100k iin=0
+wimsense-tia block bench: ota and class_ab in a chopped stand-in TIA loop, 100 kOhm range, shunt cell, zero input
+.param rscale=1.0 rf=100k iin=0
 .csparam vdd={vdd}
 .include ../rig.spice
 .include ../../ip/ota.spice
@@ -109,14 +103,14 @@ let oa_ripple_mv = (oa_max_v - oa_min_v) * 1e3
 let oa_step_mv = step * 1e3
 let idd_ota_ua = -idd_ota_a * 1e6
 let idd_ab_ua = -idd_ab_a * 1e6
-echo "we_error_uv $&we_error_uv"
-echo "oa_mean_v $&oa_mean_v"
-echo "oa_ripple_mv $&oa_ripple_mv"
-echo "oa_step_mv $&oa_step_mv"
-echo "overlap_n_ns $&overlap_n_ns"
-echo "overlap_p_ns $&overlap_p_ns"
-echo "idd_ota_ua $&idd_ota_ua"
-echo "idd_ab_ua $&idd_ab_ua"
+echo "we_error_uv = $&we_error_uv"
+echo "oa_mean_v = $&oa_mean_v"
+echo "oa_ripple_mv = $&oa_ripple_mv"
+echo "oa_step_mv = $&oa_step_mv"
+echo "overlap_n_ns = $&overlap_n_ns"
+echo "overlap_p_ns = $&overlap_p_ns"
+echo "idd_ota_ua = $&idd_ota_ua"
+echo "idd_ab_ua = $&idd_ab_ua"
 .endc
 
 .end
