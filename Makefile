@@ -1,4 +1,6 @@
 PYTHON ?= python3
+SHELL = /bin/bash
+.SHELLFLAGS = -o pipefail -c
 CONFIG = signoff/tia.toml
 BLOCKS = benches/block/blocks.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
