@@ -12,13 +12,14 @@ xdiode_cp casp casp VDD VDD sg13_hv_pmos w=3u l=4u ng=1 ; about 0.2 V across the
 
 * INPUT PAIR
 * Each device sits in its own well, tied to the common source
-xtail tail ibp VDD VDD sg13_hv_pmos w=320u l=4u ng=32 ; 16 uA
+xtail tail ibp VDD VDD sg13_hv_pmos w=200u l=4u ng=20 ; 10 uA
 xpair_a fold_a ga tail tail sg13_hv_pmos w=500u l=2u ng=10 ; weak inversion, 1000 um2 for 0.14 mV sigma
 xpair_b fold_b gb tail tail sg13_hv_pmos w=500u l=2u ng=10
 
 * FOLDING SINKS
-xsink_a fold_a ibn VSS VSS sg13_hv_nmos w=154u l=14u ng=11 ; 11 uA, long and strong inversion to keep gm below the pair
-xsink_b fold_b ibn VSS VSS sg13_hv_nmos w=154u l=14u ng=11
+* Each sink is 20 % above the whole tail, so a fully steered pair never pulls a folding node up
+xsink_a fold_a ibn VSS VSS sg13_hv_nmos w=168u l=14u ng=12 ; 12 uA, long and strong inversion to keep gm low
+xsink_b fold_b ibn VSS VSS sg13_hv_nmos w=168u l=14u ng=12
 
 * DEMODULATOR
 xdemod_1a fold_a ctl1 src_a VSS sg13_hv_nmos w=1u l=0.45u ; small, the cascode absorbs the drop
@@ -27,17 +28,20 @@ xdemod_2a fold_a ctl2 src_b VSS sg13_hv_nmos w=1u l=0.45u
 xdemod_2b fold_b ctl2 src_a VSS sg13_hv_nmos w=1u l=0.45u
 
 * NMOS CASCODES
-xcasn_a bottom casn src_a VSS sg13_hv_nmos w=60u l=1u ng=4 ; weak inversion, Vdsat near 0.1 V
-xcasn_b gn casn src_b VSS sg13_hv_nmos w=60u l=1u ng=4
+xcasn_a bottom casn src_a VSS sg13_hv_nmos w=140u l=1u ng=8 ; weak inversion, Vdsat near 0.1 V
+xcasn_b gn casn src_b VSS sg13_hv_nmos w=140u l=1u ng=8
 
 * CLASS-AB REPLICA
-* Copy of the floating control in the diode branch, so both NMOS cascodes see the same drain voltage
-xrep_p bottom abp load_gate VDD sg13_hv_pmos w=15u l=1u ng=1
-xrep_n load_gate abn bottom VSS sg13_hv_nmos w=15u l=1u ng=1
+* Copy of the floating control and its drop diodes in the diode branch, so both NMOS cascodes see the
+* same drain voltage
+xrep_p rep_p abp load_gate VDD sg13_hv_pmos w=35u l=1u ng=1
+xrep_drop_p bottom bottom rep_p VDD sg13_hv_pmos w=35u l=1u ng=1
+xrep_n rep_n abn bottom VSS sg13_hv_nmos w=35u l=1u ng=1
+xrep_drop_n load_gate load_gate rep_n VSS sg13_hv_nmos w=35u l=1u ng=1
 
 * PMOS CASCODES
-xcasp_a load_gate casp top_a VDD sg13_hv_pmos w=60u l=1u ng=4 ; weak inversion, Vdsat near 0.1 V
-xcasp_b gp casp top_b VDD sg13_hv_pmos w=60u l=1u ng=4
+xcasp_a load_gate casp top_a VDD sg13_hv_pmos w=140u l=1u ng=8 ; weak inversion, Vdsat near 0.1 V
+xcasp_b gp casp top_b VDD sg13_hv_pmos w=140u l=1u ng=8
 
 * LOAD SWITCHES
 xswap_1a load_1 ctl1b top_a VDD sg13_hv_pmos w=2u l=0.4u ; small, the cascode absorbs the drop
@@ -47,8 +51,8 @@ xswap_2b load_2 ctl2b top_a VDD sg13_hv_pmos w=2u l=0.4u
 
 * PMOS LOAD
 * Short channel keeps the mirror pole above 10 MHz. The load is chopped, so its mismatch only adds ripple.
-xload_1 load_1 load_gate VDD VDD sg13_hv_pmos w=40u l=2u ng=2 ; 3 uA at 0.15 uA/sq
-xload_2 load_2 load_gate VDD VDD sg13_hv_pmos w=40u l=2u ng=2
+xload_1 load_1 load_gate VDD VDD sg13_hv_pmos w=92u l=2u ng=4 ; 7 uA at 0.15 uA/sq
+xload_2 load_2 load_gate VDD VDD sg13_hv_pmos w=92u l=2u ng=4
 
 * PHASE LATCH
 * Set by PH1 and reset by PH2, so the switches hold their phase through the clock gap.
