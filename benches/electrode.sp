@@ -48,9 +48,10 @@ foreach range 1 0
   alter @i.xdut.iga[acmag] = 0
 
   * full-scale step at 1 ms, settling to 0.1 % of the run's own full scale
-  tran 1u 31m 0 2u
+  * The step is limited to 0.2 us, since Newton diverged on longer steps while the output slewed.
+  tran 1u 21m 0 0.2u
   meas tran before avg v(out) from=0.5m to=1m
-  meas tran after avg v(out) from=30m to=31m
+  meas tran after avg v(out) from=20m to=21m
   let band = abs(after - before) * 1e-3
   let error = abs(v(out) - after)
   meas tran last when error=band cross=last
