@@ -23,10 +23,4 @@ xinv1_p PH1B PH1 VDD VDD sg13_hv_pmos w=1u l=0.4u
 xinv2_n PH2B PH2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xinv2_p PH2B PH2 VDD VDD sg13_hv_pmos w=1u l=0.4u
 
-* WIRE LOADS
-cw_ca ca VSS 5f ; 50 um to the OTA gate
-cw_cb cb VSS 5f ; 50 um to the OTA gate
-cw_we WE VSS 3f ; 30 um between the WE switch pair
-cw_vcm VCM VSS 3f ; 30 um between the VCM switch pair
-
 .ends chopper

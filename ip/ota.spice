@@ -84,13 +84,4 @@ xinv3_p ctl1b ctl1 VDD VDD sg13_hv_pmos w=2u l=0.4u
 xinv4_n ctl2b ctl2 VSS VSS sg13_hv_nmos w=1u l=0.45u
 xinv4_p ctl2b ctl2 VDD VDD sg13_hv_pmos w=2u l=0.4u
 
-* WIRE LOADS
-cw_fold_a fold_a VSS 10f ; 100 um across the pair and the sink
-cw_fold_b fold_b VSS 10f
-cw_load_gate load_gate VSS 6f ; 60 um across the load
-cw_ctl1 ctl1 VSS 10f ; 100 um to the demodulator and the driver
-cw_ctl2 ctl2 VSS 10f
-cw_ctl1b ctl1b VSS 8f ; 80 um to the load switches
-cw_ctl2b ctl2b VSS 8f
-
 .ends ota
