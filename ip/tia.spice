@@ -32,6 +32,8 @@ xdecap VDD VSS cap_cmim w=80u l=80u ; 9.6 pF
 * WIRE LOADS
 cw_we WE VSS 30f        ; pad to chopper and feedback, 300 um
 cw_vcm VCM VSS 40f      ; pad to chopper and shunts, 400 um
+cw_ca ca VSS 5f         ; chopper to OTA gate, 50 um
+cw_cb cb VSS 5f
 cw_oa oa VSS 20f        ; output stage to force gates, 200 um
 cw_sense sense VSS 20f  ; sense gates to filter, 200 um
 cw_out OUT VSS 15f      ; filter to pad, 150 um

@@ -354,9 +354,9 @@ def chopper():
 def ota():
     drawing, devices = Drawing("ota"), read_schematic("ota")
     pair = Region("tail", "tail", [
-        Row("~ xpair_a*2 xpair_b*4 xpair_a*4 xpair_b*4 xpair_a*4 xpair_b*2 ~", ["tail", "fold_a", "fold_b", "ga", "gb"]),
+        Row("~ xpair_a*2 xpair_b*4 xpair_a*4 xpair_b*4 xpair_a*4 xpair_b*2 ~", ["fold_a", "ga", "tail", "gb", "fold_b"]),
         "tie",
-        Row("~ xpair_b*2 xpair_a*4 xpair_b*4 xpair_a*4 xpair_b*4 xpair_a*2 ~", ["tail", "fold_a", "fold_b", "ga", "gb"]),
+        Row("~ xpair_b*2 xpair_a*4 xpair_b*4 xpair_a*4 xpair_b*4 xpair_a*2 ~", ["fold_a", "ga", "tail", "gb", "fold_b"]),
     ])
     pmos = Region("VDD", "VDD", [
         Row("xinv1_p xinv3_p | xnand1_pa xnand1_pb xnand2_pb xnand2_pa | xinv4_p xinv2_p | "
@@ -366,16 +366,16 @@ def ota():
         Row("~ xtail*10 ~"),
     ])
     nmos = Region("VSS", None, [
-        Row("~ xsink_a*2 xsink_b*4 xsink_a*2 ~"),
+        Row("~ xsink_a*2 xsink_b*4 xsink_a*2 ~", ["fold_a", "VSS", "ibn", "fold_b"]),
         "tie",
-        Row("~ xsink_b*2 xsink_a*4 xsink_b*2 ~"),
+        Row("~ xsink_b*2 xsink_a*4 xsink_b*2 ~", ["fold_a", "VSS", "ibn", "fold_b"]),
         "tie",
         Row("~ xbias_n*2 xmirror_cp*2 ~ | xdiode_cn | xdelay1a_n xdelay1b_n | xdelay2a_n xdelay2b_n | "
             "xcasn_a*4 xrep_n | xcasn_b*4 | xdemod_1a xdemod_2b xdemod_1b xdemod_2a | "
             "xinv1_n xinv3_n | xnand1_na xnand1_nb xnand2_nb xnand2_na | xinv4_n xinv2_n"),
     ])
     prepare(drawing, devices, [pair, pmos, nmos])
-    bus = ["VSS", "ibn", "fold_a", "fold_b", "ga", "gb", "tail", "ibp", "casn", "casp", "bottom", "load_gate",
+    bus = ["VSS", "ibn", "fold_a", "ga", "tail", "gb", "fold_b", "ibp", "casn", "casp", "bottom", "load_gate",
            "abp", "abn", "gp", "gn", "top_a", "top_b", "load_1", "load_2", "ctl1", "ctl2", "ctl1b", "ctl2b",
            "ph1b", "ph2b", "delay1", "delay2", "delay1b", "delay2b", "PH1", "PH2", "VDD"]
     gap = PITCH * len(bus) + 4
