@@ -1,9 +1,12 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+SHELL = /bin/bash
+.SHELLFLAGS = -o pipefail -c
 CONFIG = signoff/tia.toml
+BLOCKS = benches/block/blocks.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff sim pending clean layout
+.PHONY: test pytest signoff sim pending blocks crossings clean layout
 
 test: pending pytest signoff
 
@@ -21,6 +24,19 @@ layout:
 # Typical conversion in both ranges, printed as the benches measure it
 sim:
 	signoff sim $(CONFIG) dcsweep_1u dcsweep_10u --corner tt
+
+# Runs outside CI, recorded in doc/verification.rst: the block benches at the three corners, and each
+# block's shortest bench with the whole circuit's at the crossings
+blocks:
+	mkdir -p build
+	signoff sim $(BLOCKS) bias_op bias_startup chopper_ron chopper_leak ota_offset ota_chop feedback_ron \
+		feedback_rt feedback_ratio feedback_range lowpass_ac lowpass_adc lowpass_noise \
+		--corner tt,ss,ff -j 2 --out build/blocks | tee build/blocks.log
+
+crossings:
+	mkdir -p build
+	signoff sim $(BLOCKS) bias_op chopper_ron feedback_ron lowpass_ac points loop \
+		--corner ff_3v0,ss_bcs,ff_wcs,sf,fs -j 2 --out build/crossings | tee build/crossings.log
 
 pending:
 	@echo "Open items (signoff/pending):"
