@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -16,10 +15,12 @@ ACTIV, POLY, CONT, PSD, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6,
 NWELL, THICK_OXIDE, METAL3_PIN = (31, 0), (44, 0), (30, 2)
 
 # SPACINGS (um)
-PITCH = 0.42      # M2 tracks and M3 spines
-RING = 0.5        # tie and guard ring width
-RUN_GAP = 1.5     # between PCells in a row
-MARGIN = 1.2      # from a ring to what it encloses
+PITCH = 0.42          # M2 tracks and M3 spines
+RING = 0.5            # tie and guard ring width
+RUN_GAP = 1.5         # between PCells in a row
+MARGIN = 1.2          # from a ring or tie to what it encloses
+CHANNEL = 1.1         # from the tallest active area of a row to its first track
+REGION_GAP = 2.6      # from a substrate ring to the next well
 
 
 def snap(value):
@@ -33,6 +34,8 @@ class Device:
         self.name, self.drain, self.gate, self.source = words[:4]
         self.kind = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[words[5]]
         sizes = dict(word.split("=") for word in words[6:])
+        if sizes.get("m", "1") != "1":
+            raise SystemExit(f"{self.name}: draw m={sizes['m']} as fingers")
         self.w, self.l = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
         self.fingers = 0
 
@@ -66,7 +69,7 @@ class Chain:
         if any((d.kind, d.l, snap(d.w / d.fingers)) != (self.kind, self.l, self.width) for d in real):
             raise SystemExit(f"chain of {[d.name for d in real]} mixes sizes")
         for device in real:
-            if abs(self.width * device.fingers - device.w) > 1e-6 or round(self.width * 100) != self.width * 100:
+            if abs(self.width * device.fingers - device.w) > 1e-6 or abs(self.width * 100 - round(self.width * 100)) > 1e-6:
                 raise SystemExit(f"{device.name}: {device.w} um does not split into {device.fingers} fingers on 10 nm")
         self.orient()
 
@@ -124,14 +127,14 @@ class Row:
             chain.gates = sorted(shape_boxes(chain.cell, layout, POLY), key=lambda box: box.left)
             chain.size = chain.cell.dbbox_per_layer(layout.layer(*ACTIV))
         nets = {net for chain in self.chains for net in chain.nets() + [f.gate for f in chain.fingers]}
-        listed = [net for group in self.tracks for net in group]
+        listed = {net.rstrip("*") for group in self.tracks for net in group}
         if not self.tracks:
             self.tracks = [[net] for net in sorted(nets)]
-        elif nets - {net.rstrip("*") for net in listed}:
-            raise SystemExit(f"row '{self.text}' has no track for {sorted(nets - set(listed))}")
+        elif nets - listed:
+            raise SystemExit(f"row '{self.text}' has no track for {sorted(nets - listed)}")
         self.width = sum(chain.size.width() for chain in self.chains) + RUN_GAP * (len(self.chains) - 1)
         self.activ = max(chain.size.height() for chain in self.chains)
-        self.height = self.activ + 1.1 + PITCH * len(self.tracks)
+        self.height = self.activ + CHANNEL + PITCH * len(self.tracks)
 
 
 def shape_boxes(cell, layout, layer):
@@ -146,9 +149,9 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
-        self.tracks = []        # (net, y, x0, x1, join all spines)
-        self.rings = []         # (net, x of a vertical side, y0, y1)
-        self.bars = []          # (net, y of a horizontal tie, x0, x1)
+        self.tracks = []        # net, y, x0, x1, joins every spine of its net
+        self.rings = []         # net, x of a vertical tie, y0, y1
+        self.bars = []          # net, y of a horizontal tie, x0, x1
         self.spines = {}
 
     def box(self, layer, x0, y0, x1, y1):
@@ -190,8 +193,6 @@ class Drawing:
             self.top.insert(db.DCellInstArray(chain.cell.cell_index(), db.DTrans(x, y)))
             bar = y + chain.size.height() + 0.18
             strips = [(x + strip.center().x, net) for strip, net in zip(chain.strips, chain.nets())]
-            for finger, strip in zip(chain.fingers, chain.strips[1:]):
-                finger.x = x + strip.center().x
             index = 0
             while index < len(chain.fingers):
                 end = index
@@ -209,7 +210,7 @@ class Drawing:
                 reach.setdefault(net, []).append((strip_x, y + chain.size.height()))
             x += chain.size.width() + RUN_GAP
         for level, group in enumerate(row.tracks):
-            track_y = top + 1.1 + PITCH * (level + 0.5)
+            track_y = top + CHANNEL + PITCH * (level + 0.5)
             for net in group:
                 everything = net.endswith("*")
                 net = net.rstrip("*")
@@ -224,11 +225,10 @@ class Drawing:
         for track in self.tracks:
             net, y, x0, x1, everything = track
             spines = self.spines.get(net, [])
-            if everything or x0 is None:
-                xs = spines
-            else:
-                xs = [min(spines, key=lambda spine: min(abs(spine - x0), abs(spine - x1)))] if spines else []
-            x0, x1 = min(xs + [x0 if x0 is not None else xs[0]]), max(xs + [x1 if x1 is not None else xs[0]])
+            if spines and not everything and x0 is not None:
+                spines = [min(spines, key=lambda spine: min(abs(spine - x0), abs(spine - x1)))]
+            xs = spines + [x for x in (x0, x1) if x is not None]
+            x0, x1 = min(xs), max(xs)
             if x1 - x0 < 0.6:
                 x0, x1 = (x0 + x1) / 2 - 0.3, (x0 + x1) / 2 + 0.3
             track[2:4] = x0, x1
@@ -273,9 +273,10 @@ class Drawing:
         self.layout.write(str(path))
 
 
-class Region:
-    """Rows inside one guard ring; "tie" between rows draws a tie bar across the region."""
+# REGIONS
+# Rows inside one guard ring, bottom to top; "tie" draws a tie bar across the region.
 
+class Region:
     def __init__(self, net, well, items):
         self.net, self.well, self.items = net, well, items
 
@@ -335,7 +336,7 @@ def chopper():
     prepare(drawing, devices, [switches, inverters])
     width = max(switches.width, inverters.width)
     switches.draw(drawing, -switches.width / 2, 0)
-    inverters.draw(drawing, -inverters.width / 2, switches.height + 2.6)
+    inverters.draw(drawing, -inverters.width / 2, switches.height + REGION_GAP)
     edge = width / 2 + 1.5
     drawing.spines = {"WE": [0], "VCM": [0], "ca": [-edge - PITCH], "cb": [edge + PITCH],
                       "PH1": [-edge - 2 * PITCH, edge + 3 * PITCH], "PH2": [-edge - 3 * PITCH, edge + 2 * PITCH],
@@ -380,8 +381,8 @@ def ota():
            "ph1b", "ph2b", "delay1", "delay2", "delay1b", "delay2b", "PH1", "PH2", "VDD"]
     gap = PITCH * len(bus) + 4
     nmos.draw(drawing, 0, 0)
-    pair.draw(drawing, 0, nmos.height + 2.6)
-    pmos.draw(drawing, pair.width + gap, nmos.height + 2.6)
+    pair.draw(drawing, 0, nmos.height + REGION_GAP)
+    pmos.draw(drawing, pair.width + gap, nmos.height + REGION_GAP)
     drawing.spines = {net: [pair.width + 2 + PITCH * index] for index, net in enumerate(bus)}
     drawing.route()
     drawing.label(["VDD", "VSS", "ga", "gb", "PH1", "PH2", "gp", "gn", "ibp", "ibn", "abp", "abn"])
