@@ -362,7 +362,9 @@ def ota():
     pmos = Region("VDD", "VDD", [
         Row("xinv1_p xinv3_p | xnand1_pa xnand1_pb xnand2_pb xnand2_pa | xinv4_p xinv2_p | "
             "xswap_1a xswap_2a xswap_1b xswap_2b | xdelay1a_p xdelay1b_p | xdelay2a_p xdelay2b_p | xdiode_cp"),
-        Row("xcasp_a*4 xrep_p | xcasp_b*4 | ~ xload_1*2 xload_2*4 xload_1*2 ~ | xbias_p*2 xmirror_cn*2"),
+        "tie",
+        Row("xcasp_a*4 xrep_p xrep_drop_p*2 xrep_p xcasp_a*4 | xcasp_b*8 | ~ xload_1*2 xload_2*4 xload_1*2 ~ | "
+            "xbias_p*2 xmirror_cn*2"),
         "tie",
         Row("~ xtail*10 ~"),
     ])
@@ -371,8 +373,9 @@ def ota():
         "tie",
         Row("~ xsink_b*2 xsink_a*4 xsink_b*2 ~", ["fold_a", "VSS", "ibn", "fold_b"]),
         "tie",
-        Row("~ xbias_n*2 xmirror_cp*2 ~ | xdiode_cn | xdelay1a_n xdelay1b_n | xdelay2a_n xdelay2b_n | "
-            "xcasn_a*4 xrep_n | xcasn_b*4 | xdemod_1a xdemod_2b xdemod_1b xdemod_2a | "
+        Row("xbias_n xmirror_cp | xdiode_cn | xdelay1a_n xdelay1b_n | xdelay2a_n xdelay2b_n | "
+            "xcasn_a*4 xrep_n xrep_drop_n*2 xrep_n xcasn_a*4 | xcasn_b*8 | "
+            "xdemod_1a xdemod_2b xdemod_1b xdemod_2a | "
             "xinv1_n xinv3_n | xnand1_na xnand1_nb xnand2_nb xnand2_na | xinv4_n xinv2_n"),
     ])
     prepare(drawing, devices, [pair, pmos, nmos])
