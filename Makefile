@@ -1,11 +1,12 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SHELL = /bin/bash
 .SHELLFLAGS = -o pipefail -c
 CONFIG = signoff/tia.toml
 BLOCKS = benches/block/blocks.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff sim pending blocks crossings clean
+.PHONY: test pytest signoff sim pending blocks crossings clean layout
 
 test: pending pytest signoff
 
@@ -13,8 +14,12 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run, and the target fails if any of them fails
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# GDS of the chopped core, from the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 # Typical conversion in both ranges, printed as the benches measure it
 sim:

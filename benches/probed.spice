@@ -29,6 +29,8 @@ xdecap2 VDD VSS cap_cmim w=56.6u l=56.6u
 * WIRE LOADS
 cw_we WE VSS 30f
 cw_vcm VCM VSS 40f
+cw_ca ca VSS 5f
+cw_cb cb VSS 5f
 cw_oa oa VSS 20f
 cw_sense sense VSS 20f
 cw_out OUT VSS 15f
