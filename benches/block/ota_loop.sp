@@ -1,10 +1,5 @@
-* ota and class_ab in a stand-in TIA loop: loop gain at the WE gate in eight static cases
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5 rscale=1.0
+wimsense-tia block: ota and class_ab in a stand-in TIA loop, loop gain at the WE gate in eight static cases
+.param rscale=1.0
 .csparam vdd={vdd}
 .csparam rscale={rscale}
 .include ../rig.spice
@@ -61,6 +56,7 @@ vel VEL 0 {vcm}
 .control
 let worst = 1000
 let worst_full = 1000
+let return_dc_min = 1e30
 foreach cell 0 1
   foreach range 100e3 1e6
     foreach phase 1 2
@@ -90,7 +86,7 @@ foreach cell 0 1
         alter vga ac = 0
         alter vgb ac = 1
       end
-      ac dec 40 10 1g
+      ac dec 40 1m 1g
       if $phase = 1
         let loop = -v(ca) / v(ga)
       else
@@ -106,7 +102,7 @@ foreach cell 0 1
       else
         alter iinj_b ac = 1
       end
-      ac dec 40 10 1g
+      ac dec 40 1m 1g
       if $phase = 1
         let loop_i = i(vga) / (1 - i(vga))
       else
@@ -147,8 +143,11 @@ foreach cell 0 1
         end
         let i = i + 1
       end
-      let dcgain = mag_f[0]
-      echo "series $cell rf $range phase $phase loop_db_10hz $&dcgain fc_hz $&fc_v pm_deg $&pm_v fc_full_hz $&fc_f pm_full_deg $&pm_f"
+      let return_dc = real(loop_full[0])
+      echo "* series $cell rf $range phase $phase: return ratio $&return_dc at 1 mHz, voltage injection $&pm_v deg at $&fc_v Hz, combined $&pm_f deg at $&fc_f Hz"
+      if return_dc < return_dc_min
+        let return_dc_min = return_dc
+      end
       if pm_v < worst
         let worst = pm_v
       end
@@ -159,8 +158,7 @@ foreach cell 0 1
     end
   end
 end
-echo "pm_deg $&worst"
-echo "pm_full_deg $&worst_full"
+echo "return_dc_min = $&return_dc_min"
+echo "pm_deg = $&worst"
+echo "pm_full_deg = $&worst_full"
 .endc
-
-.end

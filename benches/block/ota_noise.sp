@@ -1,10 +1,4 @@
-* ota and class_ab input-referred noise, static phase 1, oa held at VCM by a DC servo
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=3.3 vcm=1.5
+wimsense-tia block: ota and class_ab input-referred noise, static phase 1, oa held at VCM by a DC servo
 .include ../../ip/ota.spice
 .include ../../ip/class_ab.spice
 
@@ -45,12 +39,10 @@ let en_1khz_nv = en[60]
 let en_10khz_nv = en[80]
 let en_100khz_nv = en[100]
 let en_1mhz_nv = en[120]
-echo "en_1hz_nv $&en_1hz_nv"
-echo "en_100hz_nv $&en_100hz_nv"
-echo "en_1khz_nv $&en_1khz_nv"
-echo "en_10khz_nv $&en_10khz_nv"
-echo "en_100khz_nv $&en_100khz_nv"
-echo "en_1mhz_nv $&en_1mhz_nv"
+echo "en_1hz_nv = $&en_1hz_nv"
+echo "en_100hz_nv = $&en_100hz_nv"
+echo "en_1khz_nv = $&en_1khz_nv"
+echo "en_10khz_nv = $&en_10khz_nv"
+echo "en_100khz_nv = $&en_100khz_nv"
+echo "en_1mhz_nv = $&en_1mhz_nv"
 .endc
-
-.end

@@ -5,7 +5,9 @@ wimsense-tia core: OTA and class-AB stage as a unity-gain follower through the s
 
 * CIRCUIT
 * VCM is the input and WE the feedback, so the loop has the series cell's feedback factor of one.
-* oa carries 100 kOhm, the lowest transimpedance that the output stage drives.
+* oa carries 100 kOhm, the lowest transimpedance that the output stage drives. The load returns to a
+* source of its own: through the host's 100 ohm on VCM it would feed oa / 1000 back into the other gate
+* and close a second loop that bypasses the break.
 .param phase = 1
 xsupply vdd 0 rig_supply
 xvcm vcm 0 rig_vcm
@@ -15,7 +17,8 @@ xdut vdd 0 we vcm ph1 ph2 ca cb chopper
 xbias vdd 0 ibp_ota ibn_ota ibp_ab ibn_ab bias
 xota vdd 0 ca cb ph1 ph2 gp gn ibp_ota ibn_ota abp abn ota
 xclass_ab vdd 0 gp gn oa ibp_ab ibn_ab abp abn class_ab
-rload oa vcm 100k
+vload load 0 {vcm}
+rload oa load 100k
 cload oa 0 1p
 
 * LOOP BREAK
