@@ -404,7 +404,7 @@ def run_bandwidth(arguments):
 
 
 def run_loop(arguments):
-    folder, found = _directory(), []
+    folder, found, ratios_at_dc = _directory(), [], []
     for case in arguments.cases:
         tables = [read_table(folder / f"{case}_{kind}.txt") for kind in ("voltage", "current")]
         frequency = column(tables[0], "frequency", f"{case}_voltage.txt")
@@ -412,9 +412,13 @@ def run_loop(arguments):
         ratios = [[complex(a, b) for a, b in zip(column(table, "real", case), column(table, "imaginary", case))]
                   for table in tables]
         gain = [tian(voltage, current) for voltage, current in zip(*ratios)]
+        # Printed before the margin, so that a refused case still shows its ratio in the log
+        print(f"* {case}: return ratio {gain[0].real:.4g} at {frequency[0]:.4g} Hz")
         margin = phase_margin(frequency, [g.real for g in gain], [g.imag for g in gain])
         print(f"* {case}: {margin:.2f} deg")
         found.append(margin)
+        ratios_at_dc.append(gain[0].real)
+    _say("return_dc", min(ratios_at_dc))
     _say("pm_deg", min(found))
 
 
@@ -445,16 +449,94 @@ def run_noise(arguments):
     _say("in_rms_pa", max(found) * 1e12)
 
 
+def bias_settling(time, supply, bias, window=20e-6, share=0.02):
+    """Settled bias current (mean over the last window) and the time from VDD at 90 % until the bias stays
+    within share of it. With VDD at 90 % or more from the start, the time counts from the start."""
+    level = 0.9 * max(supply)
+    ready = time[0] if supply[0] >= level else first_crossing(time, supply, level)
+    final = average(time, bias, time[-1] - window, time[-1])
+    if final <= 0:
+        raise MeasureError(f"the settled bias current is {final:.4g} A")
+    return settle_time(time, bias, ready, final, share * final), final
+
+
 def run_startup(arguments):
-    folder = _directory()
+    folder, settles, ratios = _directory(), [], []
     for name in arguments.files:
         table = read_table(folder / name)
-        time, supply, bias = (column(table, key, name) for key in ("time", "vdd", "bias"))
-        ready = first_crossing(time, supply, 0.9 * max(supply))
-        final = average(time, bias, time[-1] - 20e-6, time[-1])
-        settle = settle_time(time, bias, ready, final, 0.02 * abs(final))
-        _say("settle_us", settle * 1e6)
-        _say("bias_ratio", final / arguments.design)
+        settle, final = bias_settling(*(column(table, key, name) for key in ("time", "vdd", "bias")))
+        print(f"* {name}: settled to 2 % after {settle * 1e6:.3g} us at {final * 1e6:.4g} uA")
+        if math.isnan(settle):
+            raise MeasureError(f"{name}: the bias current is outside the 2 % band at the end of the run")
+        settles.append(settle)
+        ratios.append(final / arguments.design)
+    _say("settle_us", max(settles) * 1e6)
+    _say("bias_ratio", min(ratios))
+    _say("bias_ratio", max(ratios))
+
+
+def held_settling(time, held, start, stop, reference, band):
+    """Time from start to the first held sample in (start, stop] after which every held sample up to stop lies
+    within reference +- band. NaN if the last one lies outside."""
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    inside = [(t, value) for t, value in zip(time, held) if start < t <= stop]
+    if len(inside) < 2:
+        raise MeasureError(f"{len(inside)} held samples between {start:.6g} and {stop:.6g} s; settling needs two or more")
+    if abs(inside[-1][1] - reference) > band:
+        return math.nan
+    first = inside[-1][0]
+    for t, value in reversed(inside):
+        if abs(value - reference) > band:
+            break
+        first = t
+    return first - start
+
+
+def held_band(point_path, share=1e-3):
+    """Settling band (V) of share of the full-scale output, from the operating points at FS/2 and zero."""
+    table = read_table(point_path)
+    full_scale = column(table, "full_scale", point_path)[0]
+    half, zero = column(table, "half", point_path)[0], column(table, "zero", point_path)[0]
+    if full_scale <= 0:
+        raise MeasureError(f"{point_path}: the full scale is {full_scale:.4g} A")
+    transimpedance = (half - zero) / (full_scale / 2)
+    if transimpedance <= 0:
+        raise MeasureError(f"{point_path}: the transimpedance is {transimpedance:.4g} ohm; the output does not follow the input")
+    return share * full_scale * transimpedance, transimpedance
+
+
+def overload_recovery(time, held, events, band):
+    """Recovery time (s) after each release to zero input, against the mean of the held samples before the first
+    event. events holds (time, input current from then on) in order."""
+    if not events or any(later[0] <= earlier[0] for earlier, later in zip(events, events[1:])):
+        raise MeasureError("the events must be given in rising time")
+    lead = [value for t, value in zip(time, held) if t < events[0][0]]
+    if len(lead) < 2:
+        raise MeasureError(f"{len(lead)} held samples before the first overload; the settled value needs two")
+    reference = sum(lead[-2:]) / 2
+    found = []
+    for index, (start, current) in enumerate(events):
+        if current != 0 or index == 0 or events[index - 1][1] == 0:
+            continue
+        stop = events[index + 1][0] if index + 1 < len(events) else time[-1]
+        found.append((start, events[index - 1][1], held_settling(time, held, start, stop, reference, band)))
+    if not found:
+        raise MeasureError("no release to zero input among the events")
+    return found
+
+
+def powerup_settling(time, held, ready, band):
+    """Settling time (s) from ready (VDD at 90 %) against the mean of the last two held samples, which must lie
+    within the band of each other."""
+    after = [(t, value) for t, value in zip(time, held) if t > ready]
+    if len(after) < 3:
+        raise MeasureError(f"{len(after)} held samples after VDD reached 90 %; settling needs three or more")
+    (_, last_but_one), (_, last) = after[-2:]
+    if abs(last - last_but_one) > band:
+        raise MeasureError(f"the last two held samples differ by {abs(last - last_but_one) * 1e3:.3g} mV, more than the "
+                           f"{band * 1e3:.3g} mV band: the output has not settled by the end of the run")
+    return held_settling(time, held, ready, time[-1], (last + last_but_one) / 2, band)
 
 
 def range_settling(time, out, amplifier, events):
@@ -498,6 +580,40 @@ def run_rangestep(arguments):
     _say("glitch_mv", glitch * 1e3)
 
 
+def run_overload(arguments):
+    folder, worst = _directory(), 0.0
+    for case in arguments.cases:
+        held_path, events_path = folder / f"held_{case}.txt", folder / f"events_{case}.txt"
+        band, transimpedance = held_band(folder / f"point_{case}.txt")
+        held, events = read_table(held_path), read_table(events_path)
+        rows = list(zip(column(events, "time", events_path), column(events, "current", events_path)))
+        found = overload_recovery(column(held, "time", held_path), column(held, "held", held_path), rows, band)
+        for release, current, recovery in found:
+            print(f"* {case}: release from {current * 1e6:+.3g} uA at {release * 1e6:.1f} us, recovered after "
+                  f"{recovery * 1e6:.1f} us (band {band * 1e3:.3f} mV, {transimpedance / 1e3:.4g} kOhm)")
+            if math.isnan(recovery):
+                raise MeasureError(f"{case}: the held samples are still outside the band at the end of the window "
+                                   f"after the release at {release * 1e6:.1f} us")
+            worst = max(worst, recovery)
+    _say("recover_us", worst * 1e6)
+
+
+def run_powerup(arguments):
+    folder, worst = _directory(), 0.0
+    for case in arguments.cases:
+        held_path, ready_path = folder / f"held_{case}.txt", folder / f"ready_{case}.txt"
+        band, _ = held_band(folder / f"point_{case}.txt")
+        held = read_table(held_path)
+        ready = column(read_table(ready_path), "time", ready_path)[0]
+        settle = powerup_settling(column(held, "time", held_path), column(held, "held", held_path), ready, band)
+        print(f"* {case} ramp: VDD at 90 % at {ready * 1e6:.2f} us, settled after {settle * 1e6:.1f} us "
+              f"(band {band * 1e3:.3f} mV)")
+        if math.isnan(settle):
+            raise MeasureError(f"{case} ramp: the held samples do not stay within the band")
+        worst = max(worst, settle)
+    _say("settle_us", worst * 1e6)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -530,6 +646,12 @@ def main(argv=None):
     command.set_defaults(run=run_startup)
     command = commands.add_parser("rangestep")
     command.set_defaults(run=run_rangestep)
+    command = commands.add_parser("overload")
+    command.add_argument("cases", nargs="+")
+    command.set_defaults(run=run_overload)
+    command = commands.add_parser("powerup")
+    command.add_argument("cases", nargs="+")
+    command.set_defaults(run=run_powerup)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

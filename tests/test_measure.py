@@ -361,6 +361,57 @@ def test_loop_and_noise_commands_take_the_worse_case(tmp_path, monkeypatch, caps
     assert rms == pytest.approx(3 * math.sqrt(1e3 - 0.01), rel=1e-6)
 
 
+def write_loop_case(folder, name, at_dc, crossing=1e6, second=2e6):
+    """Voltage and current ratios of a loop gain at_dc / (1 + jf/fp) / (1 + jf/second) that crosses 1 near
+    crossing, as a 1 kOhm source into a 1 MOhm gate would split them."""
+    ratio = 1e3 / 1e6
+    pole = crossing / abs(at_dc)
+    for kind in ("voltage", "current"):
+        rows = []
+        for f in frequencies(0.001, 1e8, 10):
+            true = at_dc / (1 + 1j * f / pole) / (1 + 1j * f / second)
+            gain = true * (1 + ratio)
+            value = gain + ratio if kind == "voltage" else (1 + gain) / ratio
+            rows.append(f"{f:.12e} {value.real:.12e} {value.imag:.12e}")
+        write(folder / f"{name}_{kind}.txt", "frequency real imaginary\n" + "\n".join(rows) + "\n")
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("order", [(2e6, 5e5), (5e5, 2e6)])
+def test_loop_command_prints_the_least_return_ratio_at_dc(tmp_path, monkeypatch, capsys, order):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for index, at_dc in enumerate(order):
+        write_loop_case(tmp_path, f"case{index}", at_dc)
+    assert measure.main(["loop", "case0", "case1"]) == 0
+    printed = capsys.readouterr().out
+    assert printed_figures(printed)["return_dc"] == pytest.approx(5e5, rel=1e-3)
+    assert "* case0: return ratio" in printed and "* case1: return ratio" in printed
+
+
+def test_loop_command_refuses_a_loop_negative_at_dc(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_loop_case(tmp_path, "good", 2e6)
+    write_loop_case(tmp_path, "inverted", -2e6)
+    assert measure.main(["loop", "good", "inverted"]) == 1
+    captured = capsys.readouterr()
+    assert "* inverted: return ratio -2e+06" in captured.out
+    assert "return_dc =" not in captured.out and "pm_deg =" not in captured.out
+    assert "not negative" in captured.err
+
+
+def test_loop_command_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_loop_case(tmp_path, "case0", 2e6)
+    (tmp_path / "case0_current.txt").unlink()
+    assert measure.main(["loop", "case0"]) == 1
+    write_loop_case(tmp_path, "case0", 2e6)
+    write(tmp_path / "case0_current.txt", "frequency real imaginary\n1e-3 1 nan\n")
+    assert measure.main(["loop", "case0"]) == 1
+
+
 def test_range_settling_on_a_synthetic_run():
     time = [index * 0.5e-6 for index in range(6001)]
     events = [(0.0, 1.0, 0.5e-6, 0), (1e-3, 10.0, 0.5e-6, 1), (2e-3, 1.0, 0.5e-6, 1)]
@@ -377,3 +428,221 @@ def test_range_settling_on_a_synthetic_run():
     # The 10 uA range settles to 1 mV of a 1 V full scale, the 1 uA range to 1 mV as well, and the slower one counts.
     assert settle == pytest.approx(100e-6 * math.log(450) + 5e-6, abs=8e-6)
     assert glitch == pytest.approx(0, abs=1e-6)
+
+
+# OVERLOAD AND POWER-UP
+
+def held_times(count, first=252e-6, period=255e-6):
+    return [first + index * period for index in range(count)]
+
+
+def overload_run(slow_first=True):
+    """Held samples of a 1 uA range run at 1 MOhm (band 1 mV around 1.5 V) with releases at 765 and 1785 us.
+    One release recovers at its second held sample (507 us), the other at its first (252 us)."""
+    time = held_times(10)
+    slow = [1.5 + 5e-3, 1.5 - 0.9e-3, 1.5 + 0.4e-3]
+    fast = [1.5 + 0.6e-3, 1.5 - 0.3e-3, 1.5 + 0.2e-3]
+    first, second = (slow, fast) if slow_first else (fast, slow)
+    held = [1.5001, 1.4999, 3.2, *first, -0.2, *second]
+    events = [(510e-6, 2e-6), (765e-6, 0.0), (1530e-6, -2e-6), (1785e-6, 0.0)]
+    return time, held, events
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_overload_recovery_of_each_release_in_either_order(slow_first):
+    time, held, events = overload_run(slow_first)
+    found = measure.overload_recovery(time, held, events, 1e-3)
+    recoveries = [recovery for _, _, recovery in found]
+    expected = [507e-6, 252e-6] if slow_first else [252e-6, 507e-6]
+    assert recoveries == pytest.approx(expected, abs=1e-9)
+    assert [current for _, current, _ in found] == [2e-6, -2e-6]
+
+
+def test_overload_recovery_counts_from_the_last_sample_outside_the_band():
+    time, held, events = overload_run()
+    held[3:6] = [1.5 + 0.2e-3, 1.5 - 1.2e-3, 1.5 + 0.1e-3]
+    assert measure.overload_recovery(time, held, events, 1e-3)[0][2] == pytest.approx(762e-6, abs=1e-9)
+    held[5] = 1.5 + 1.1e-3
+    assert math.isnan(measure.overload_recovery(time, held, events, 1e-3)[0][2])
+
+
+def test_overload_recovery_needs_a_lead_in_and_ordered_events():
+    time, held, events = overload_run()
+    with pytest.raises(MeasureError):
+        measure.overload_recovery(time, held, [(300e-6, 2e-6), *events[1:]], 1e-3)
+    with pytest.raises(MeasureError):
+        measure.overload_recovery(time, held, [events[1], events[0], *events[2:]], 1e-3)
+    with pytest.raises(MeasureError):
+        measure.overload_recovery(time, held, events, 0)
+
+
+def test_held_band_is_a_thousandth_of_the_full_scale_output(tmp_path):
+    path = write(tmp_path / "point.txt", "full_scale half zero\n1e-06 2.2 1.5\n")
+    band, transimpedance = measure.held_band(path)
+    assert transimpedance == pytest.approx(1.4e6, rel=1e-9)
+    assert band == pytest.approx(1.4e-3, rel=1e-9)
+    write(path, "full_scale half zero\n1e-06 0.8 1.5\n")
+    with pytest.raises(MeasureError):
+        measure.held_band(path)
+
+
+def write_overload(folder, time, held, events, half=2.0):
+    write(folder / "point_r1.txt", f"full_scale half zero\n1e-06 {half} 1.5\n")
+    write(folder / "held_r1.txt", "time held\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, held)) + "\n")
+    write(folder / "events_r1.txt", "time current\n" + "\n".join(f"{t:.9e} {i:.9e}" for t, i in events) + "\n")
+
+
+def test_overload_command_prints_the_worst_recovery(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_overload(tmp_path, *overload_run(slow_first=False))
+    assert measure.main(["overload", "r1"]) == 0
+    assert printed_figures(capsys.readouterr().out)["recover_us"] == pytest.approx(507, abs=1e-3)
+    # At half the transimpedance the band is 0.5 mV, and the slow release needs three samples
+    write_overload(tmp_path, *overload_run(slow_first=False), half=1.75)
+    assert measure.main(["overload", "r1"]) == 0
+    assert printed_figures(capsys.readouterr().out)["recover_us"] == pytest.approx(762, abs=1e-3)
+
+
+def test_overload_command_fails_when_a_release_never_recovers(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, held, events = overload_run()
+    held[-1] = 1.5 - 2e-3
+    write_overload(tmp_path, time, held, events)
+    assert measure.main(["overload", "r1"]) == 1
+    assert "recover_us" not in capsys.readouterr().out
+
+
+def test_overload_command_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_overload(tmp_path, *overload_run())
+    (tmp_path / "events_r1.txt").unlink()
+    assert measure.main(["overload", "r1"]) == 1
+    write_overload(tmp_path, *overload_run())
+    write(tmp_path / "held_r1.txt", "time held\n2.52e-4 1.5\n5.07e-4 x\n")
+    assert measure.main(["overload", "r1"]) == 1
+    write_overload(tmp_path, *overload_run())
+    assert measure.main(["overload", "r1", "r0"]) == 1
+
+
+def powerup_run(first_in=2):
+    """Held samples of a ramp that reaches 90 % at 9 us, in a 1 mV band around 1.5 V from sample first_in on."""
+    time = held_times(6)
+    held = [0.3, 1.2, 1.5 + 4e-3, 1.5 - 2e-3, 1.5 + 0.3e-3, 1.5 - 0.3e-3]
+    for index in range(first_in, 6):
+        held[index] = 1.5 + (0.3e-3 if index % 2 == 0 else -0.3e-3)
+    return time, held
+
+
+@pytest.mark.parametrize("first_in", [2, 4])
+def test_powerup_settling_from_ninety_percent(first_in):
+    time, held = powerup_run(first_in)
+    assert measure.powerup_settling(time, held, 9e-6, 1e-3) == pytest.approx(time[first_in] - 9e-6, abs=1e-12)
+
+
+def test_powerup_settling_sees_an_excursion_of_either_sign():
+    time, held = powerup_run(2)
+    for error in (1.2e-3, -1.2e-3):
+        held[3] = 1.5 + error
+        assert measure.powerup_settling(time, held, 9e-6, 1e-3) == pytest.approx(time[4] - 9e-6, abs=1e-12)
+
+
+def test_powerup_settling_refuses_a_run_that_has_not_settled():
+    time, held = powerup_run(2)
+    held[-1] = 1.5 + 2e-3
+    with pytest.raises(MeasureError):
+        measure.powerup_settling(time, held, 9e-6, 1e-3)
+    with pytest.raises(MeasureError):
+        measure.powerup_settling(time[:3], held[:3], 9e-6, 1e-3)
+
+
+def write_powerup(folder, case, time, held, ready, half=2.0):
+    write(folder / f"point_{case}.txt", f"full_scale half zero\n1e-06 {half} 1.5\n")
+    write(folder / f"ready_{case}.txt", f"time\n{ready:.9e}\n")
+    write(folder / f"held_{case}.txt", "time held\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, held)) + "\n")
+
+
+@pytest.mark.parametrize("order", [(2, 4), (4, 2)])
+def test_powerup_command_prints_the_worse_ramp(tmp_path, monkeypatch, capsys, order):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for case, first_in in zip(("fast", "slow"), order):
+        write_powerup(tmp_path, case, *powerup_run(first_in), 9e-6)
+    assert measure.main(["powerup", "fast", "slow"]) == 0
+    assert printed_figures(capsys.readouterr().out)["settle_us"] == pytest.approx((held_times(6)[4] - 9e-6) * 1e6, abs=1e-6)
+
+
+def test_powerup_command_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_powerup(tmp_path, "fast", *powerup_run(2), 9e-6)
+    assert measure.main(["powerup", "fast", "slow"]) == 1
+    write(tmp_path / "ready_fast.txt", "time\n")
+    assert measure.main(["powerup", "fast"]) == 1
+    write_powerup(tmp_path, "fast", *powerup_run(2), 9e-6, half=1.5)
+    assert measure.main(["powerup", "fast"]) == 1
+
+
+# START-UP
+
+def startup_run(final=1.2e-6, tau=2e-6, start=5e-6, ramp=10e-6, sign=1, over=False):
+    """VDD ramps linearly to 3.3 V in ramp (90 % at 0.9 ramp); the bias rises from start as an exponential."""
+    time = [index * 0.05e-6 for index in range(4001)]
+    supply = [3.3 * min(1.0, t / ramp) if ramp > 0 else 3.3 for t in time]
+    bias = []
+    for t in time:
+        decay = math.exp(-(t - start) / tau) if t > start else 1.0
+        bias.append(sign * final * (1 + decay if over else 1 - decay))
+    return time, supply, bias
+
+
+def test_bias_settling_counts_from_ninety_percent_of_vdd():
+    settle, final = measure.bias_settling(*startup_run())
+    assert final == pytest.approx(1.2e-6, rel=1e-9)
+    assert settle == pytest.approx(5e-6 + 2e-6 * math.log(50) - 9e-6, abs=0.06e-6)
+
+
+def test_bias_settling_is_the_same_from_above_and_below():
+    below, _ = measure.bias_settling(*startup_run())
+    above, _ = measure.bias_settling(*startup_run(over=True))
+    assert above == pytest.approx(below, abs=0.06e-6)
+
+
+def test_bias_settling_with_vdd_up_from_the_start():
+    settle, _ = measure.bias_settling(*startup_run(start=0, ramp=0))
+    assert settle == pytest.approx(2e-6 * math.log(50), abs=0.06e-6)
+
+
+def test_bias_settling_refuses_a_negative_current():
+    with pytest.raises(MeasureError):
+        measure.bias_settling(*startup_run(sign=-1))
+
+
+def write_startup(folder, name, time, supply, bias):
+    rows = "\n".join(f"{t:.9e} {v:.9e} {i:.9e}" for t, v, i in zip(time, supply, bias))
+    write(folder / name, "time vdd bias\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_startup_command_takes_the_slower_run_and_both_ends_of_the_ratio(tmp_path, monkeypatch, capsys, order):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    runs = [startup_run(final=1.2e-6, tau=2e-6), startup_run(final=0.8e-6, tau=4e-6)]
+    names = []
+    for index in order:
+        names.append(f"run{index}.txt")
+        write_startup(tmp_path, names[-1], *runs[index])
+    assert measure.main(["startup", "--design", "1e-6", *names]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert [name for name, _ in lines] == ["settle_us", "bias_ratio", "bias_ratio"]
+    assert float(lines[0][1]) == pytest.approx((5e-6 + 4e-6 * math.log(50) - 9e-6) * 1e6, abs=0.06)
+    assert float(lines[1][1]) == pytest.approx(0.8, rel=1e-6)
+    assert float(lines[2][1]) == pytest.approx(1.2, rel=1e-6)
+
+
+def test_startup_command_fails_on_missing_or_garbled_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_startup(tmp_path, "ramp.txt", *startup_run())
+    assert measure.main(["startup", "--design", "1e-6", "ramp.txt", "absent.txt"]) == 1
+    write(tmp_path / "ramp.txt", "time vdd\n0 0\n1e-6 3.3\n")
+    assert measure.main(["startup", "--design", "1e-6", "ramp.txt"]) == 1
+    time, supply, bias = startup_run()
+    bias[-1] = 2e-6
+    write_startup(tmp_path, "ramp.txt", time, supply, bias)
+    assert measure.main(["startup", "--design", "1e-6", "ramp.txt"]) == 1
