@@ -83,27 +83,40 @@ def staircase(current, output, full_scale, nominal):
             "sampler_pct_fs": 100 * abs(alternation) / (slope * full_scale), "rt_kohm": slope / 1e3}
 
 
-def settled(means):
+def settled(means, floor=0.0, ratio_limit=0.9):
     """Settled value of a first-order decay from three means over equal, consecutive windows (Aitken's
-    extrapolation). Where the three do not decay geometrically, the last mean stands."""
+    extrapolation). Steps no larger than floor are numerical noise, and the last mean stands. A decay whose
+    second step is ratio_limit of the first or more, a growing one and a ringing one have not settled, which
+    also bounds the correction to ratio_limit / (1 - ratio_limit) times the last step."""
     if len(means) != 3:
         raise MeasureError(f"settling needs three window means, not {len(means)}")
+    if floor < 0:
+        raise MeasureError("the noise floor of a settling must not be negative")
     first, second, third = means
     step, next_step = second - first, third - second
-    if step == 0 or not 0 < next_step / step < 1:
+    if abs(step) <= floor and abs(next_step) <= floor:
         return third
-    return third - next_step ** 2 / (next_step - step)
+    if step == 0:
+        raise MeasureError(f"the window means {first:.6g}, {second:.6g}, {third:.6g} start to move only in the last window")
+    ratio = next_step / step
+    if ratio < 0:
+        if abs(next_step) <= floor:
+            return third
+        raise MeasureError(f"the window means {first:.6g}, {second:.6g}, {third:.6g} ring; the run has not settled")
+    if ratio >= ratio_limit:
+        raise MeasureError(f"the window means {first:.6g}, {second:.6g}, {third:.6g} step by a ratio of {ratio:.3g}; "
+                           "the run has not settled")
+    return third + next_step * ratio / (1 - ratio)
 
 
-def offset(zero, point, current):
-    """Input-referred offset current (A) and transimpedance (ohm) from the output, less VCM, at zero input and
-    at one known input current."""
+def transimpedance(zero, point, current):
+    """Transimpedance (ohm) from the output at zero input and at one known input current."""
     if current == 0:
         raise MeasureError("the second point needs a current")
-    transimpedance = (point - zero) / current
-    if transimpedance <= 0:
-        raise MeasureError(f"the transimpedance is {transimpedance:.4g} ohm; the output does not follow the input")
-    return zero / transimpedance, transimpedance
+    found = (point - zero) / current
+    if found <= 0:
+        raise MeasureError(f"the transimpedance is {found:.4g} ohm; the output does not follow the input")
+    return found
 
 
 # WAVEFORMS
@@ -151,17 +164,22 @@ def pair_error(time, volts, start, stop, half_period=5e-6, step=0.05e-6):
     """Largest error of the mean of two samples half a chopping period apart against the centred one-period
     mean at their midpoint, which is what an ADC sampling every n + 1/2 periods reads after averaging pairs.
     A slow drift cancels, as it does for such an ADC."""
-    worst, t = 0.0, start
-    while t + 3 * half_period <= stop:
+    count = math.floor((stop - start - 3 * half_period) / step + 1e-6) + 1
+    if count < 1:
+        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s is shorter than one and a half chopping periods")
+    worst = 0.0
+    for index in range(count):
+        t = start + index * step
         pair = (interpolate(time, volts, t + half_period / 2) + interpolate(time, volts, t + 3 * half_period / 2)) / 2
         worst = max(worst, abs(pair - average(time, volts, t, t + 2 * half_period)))
-        t += step
     return worst
 
 
 def edge_steps(time, volts, edges, settle=0.5e-6, span=1e-6):
     """Largest step of a waveform at any edge: the jump between the lines fitted over span before the edge and
     over span after settle, or the largest distance from the nearer line while it settles."""
+    if not edges:
+        raise MeasureError("no clock edge lies inside the window")
     worst = 0.0
     for edge in edges:
         before = _window(time, volts, edge - span, edge)
@@ -173,6 +191,12 @@ def edge_steps(time, volts, edges, settle=0.5e-6, span=1e-6):
             distance = min(abs(v - slope_before * t - intercept_before), abs(v - slope_after * t - intercept_after))
             worst = max(worst, distance)
     return worst
+
+
+def clock_edge_step(time, volts, edges, average=10e-9):
+    """edge_steps on a running mean over one clock edge (10 ns). Shorter spikes are left out: their height
+    follows the solver's time step, and changed by a factor of 2.5 with the charge tolerance alone."""
+    return edge_steps(*moving_average(time, volts, average), edges)
 
 
 def harmonics(time, volts, frequency, start, periods, count):
@@ -327,6 +351,10 @@ def noise_estimate(frequency, total, amplifier, transfer, floor_frequency=100e3,
 
 # BENCHES
 
+# Steps between the offset benches' window means below 1 pA at the input are taken as numerical noise.
+SETTLED_NOISE = 1e-12
+
+
 def _directory():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -351,19 +379,18 @@ def run_offset(arguments):
     folder = _directory()
     path = folder / "points.txt"
     table = read_table(path)
-    zero = settled([column(table, f"zero{index}", path)[0] for index in (1, 2, 3)])
-    point = settled([column(table, f"point{index}", path)[0] for index in (1, 2, 3)])
-    current, transimpedance = offset(zero, point, column(table, "current", path)[0])
-    _say("ios_na", current * 1e9)
-    _say("rt_kohm", transimpedance / 1e3)
+    found = transimpedance(*(column(table, name, path)[0] for name in ("static_zero", "static_point", "static_current")))
+    zero = settled([column(table, f"zero{index}", path)[0] for index in (1, 2, 3)], SETTLED_NOISE * found)
+    _say("ios_na", 1e9 * zero / found)
+    _say("rt_kohm", found / 1e3)
     wave_path = folder / "wave.txt"
     wave = read_table(wave_path)
     time, out, amplifier = column(wave, "time", wave_path), column(wave, "out", wave_path), column(wave, "oa", wave_path)
     start, stop = arguments.window
     _, ripple = detrended(time, out, start, stop)
     _say("ripple_mvpp", 1e3 * (max(ripple) - min(ripple)))
-    _say("pair_na", 1e9 * pair_error(time, out, start, stop) / transimpedance)
-    _say("oa_step_mv", 1e3 * edge_steps(time, amplifier, _clock_edges(start, stop, fall=arguments.fall)))
+    _say("pair_na", 1e9 * pair_error(time, out, start, stop) / found)
+    _say("oa_step_mv", 1e3 * clock_edge_step(time, amplifier, _clock_edges(start, stop, fall=arguments.fall)))
 
 
 def _clock_edges(start, stop, half_period=5e-6, fall=4.89e-6):
@@ -457,33 +484,60 @@ def run_startup(arguments):
         _say("bias_ratio", final / arguments.design)
 
 
-def range_settling(time, out, amplifier, events):
+def range_settling(time, out, amplifier, events, window=50e-6, floor=10e-6):
     """Worst settling time (s) of OUT within 0.1 % of the new range's full scale after each RANGE edge, and the
-    worst excursion of oa (V) beyond its levels before and after the edge, both on one-period means. events
-    holds (time, range after it in uA of full scale, input current, 1 for a RANGE edge and 0 for a current step)."""
+    worst excursion of oa (V) beyond its levels before and after the edge, both on one-period means. out is OUT
+    less VCM. events holds (time, range after it in uA of full scale, input current, 1 for a RANGE edge and 0 for
+    a current step); each event's segment lasts until the next one or the end of the run.
+
+    A segment's settled value is extrapolated from three window means at its end, so a segment that ends still
+    moving is refused rather than judged against its own last value. Each range's transimpedance is the slope
+    of the settled values against the input current in that range."""
+    if not events:
+        raise MeasureError("no events")
+    if any(later[0] <= earlier[0] for earlier, later in zip(events, events[1:])):
+        raise MeasureError("the events are not in time order")
     mean_time, mean = moving_average(time, out, 10e-6)
     amplifier_time, amplifier_mean = moving_average(time, amplifier, 10e-6)
     ends = [event[0] for event in events[1:]] + [time[-1]]
-    finals = [interpolate(mean_time, mean, end - 1e-6) for end in ends]
+    finals = []
+    for (edge, _, _, _), end in zip(events, ends):
+        if end - edge < 3 * window + 10e-6:
+            raise MeasureError(f"the segment from {edge:.6g} s is too short for three {window:.3g} s windows")
+        means = [average(time, out, end - (3 - index) * window, end - (2 - index) * window) for index in range(3)]
+        finals.append(settled(means, floor))
+
     slopes = {}
-    for (_, scale, current, _), final in zip(events, finals):
-        if current:
-            slopes.setdefault(scale, []).append(final / current)
-    worst_settle, worst_glitch = 0.0, 0.0
+    for scale in {event[1] for event in events}:
+        points = [(current, final) for (_, range_, current, _), final in zip(events, finals) if range_ == scale]
+        currents = [current for current, _ in points]
+        if max(currents) == min(currents):
+            raise MeasureError(f"the {scale:g} uA range is seen at one input current only, so its transimpedance is unknown")
+        mean_current = sum(currents) / len(currents)
+        mean_final = sum(final for _, final in points) / len(points)
+        slopes[scale] = (sum((current - mean_current) * (final - mean_final) for current, final in points)
+                         / sum((current - mean_current) ** 2 for current in currents))
+        if slopes[scale] <= 0:
+            raise MeasureError(f"the transimpedance of the {scale:g} uA range is {slopes[scale]:.4g} ohm")
+
+    worst_settle, worst_glitch, edges = 0.0, 0.0, 0
     for (edge, scale, _, kind), end, final in zip(events, ends, finals):
         if not kind:
             continue
-        if scale not in slopes:
-            raise MeasureError(f"no settled non-zero current in the {scale:g} uA range to scale its full scale")
-        transimpedance = sum(slopes[scale]) / len(slopes[scale])
-        band = 1e-3 * transimpedance * scale * 1e-6
+        edges += 1
+        band = 1e-3 * slopes[scale] * scale * 1e-6
         inside = [(t, v) for t, v in zip(mean_time, mean) if t < end]
         settle = settle_time([t for t, _ in inside], [v for _, v in inside], edge, final, band)
-        worst_settle = math.nan if math.isnan(settle) or math.isnan(worst_settle) else max(worst_settle, settle)
+        if math.isnan(settle):
+            raise MeasureError(f"OUT is outside {final:.6g} +- {band:.3g} V at the end of the segment after the RANGE edge at "
+                               f"{edge:.6g} s")
+        worst_settle = max(worst_settle, settle)
         before = interpolate(amplifier_time, amplifier_mean, edge - 1e-6)
         after = interpolate(amplifier_time, amplifier_mean, end - 1e-6)
         during = [v for t, v in zip(amplifier_time, amplifier_mean) if edge <= t < end]
         worst_glitch = max(worst_glitch, max(during) - max(before, after), min(before, after) - min(during))
+    if not edges:
+        raise MeasureError("no RANGE edge among the events")
     return worst_settle, worst_glitch
 
 

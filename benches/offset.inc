@@ -6,8 +6,9 @@
 .include transient.inc
 
 * CIRCUIT
-* The ADC's first acquisition comes after the run, so its sampler only loads OUT. Each point is read
-* as three means over whole chopping periods, from which the measurement extrapolates the settled value.
+* The ADC's first acquisition comes after the run, so its sampler only loads OUT. The offset is read as three
+* means over whole chopping periods, from which the measurement extrapolates the settled value. The run's
+* own transimpedance comes from a DC sweep to +FS/2 after the transient, with the clock standing in phase 1.
 xdut vdd 0 we vcm ph1 ph2 range out tia
 xsupply vdd 0 rig_supply
 xvcm vcm 0 rig_vcm
@@ -18,24 +19,28 @@ xsensor we node vel rig_sensor series=0
 xadc out held vdd 0 rig_adc tstart=1
 .include nodeset.inc
 vstim stim vel 0
-istim we stim pwl(0 0 300u 0 301u {fs / 2})
+istim we stim dc 0
+.csparam half = {fs / 2}
 
 .control
 save v(out) v(vcm) v(xdut.oa) i(vstim)
-tran 0.5u 600u 0 0.1u
+tran 0.5u 300u 0 0.1u
 let output = v(out) - v(vcm)
 meas tran zero1 avg output from=150u to=200u
 meas tran zero2 avg output from=200u to=250u
 meas tran zero3 avg output from=250u to=300u
-meas tran point1 avg output from=450u to=500u
-meas tran point2 avg output from=500u to=550u
-meas tran point3 avg output from=550u to=600u
-meas tran amps avg i(vstim) from=550u to=600u
-echo "zero1 zero2 zero3 point1 point2 point3 current" > points.txt
-echo "$&zero1 $&zero2 $&zero3 $&point1 $&point2 $&point3 $&amps" >> points.txt
 let out = v(out)
 let oa = v(xdut.oa)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt out oa
+
+* STATIC TRANSIMPEDANCE
+dc istim 0 $&half $&half
+let static = v(out) - v(vcm)
+let static_zero = static[0]
+let static_point = static[1]
+let static_current = i(vstim)[1] - i(vstim)[0]
+echo "zero1 zero2 zero3 static_zero static_point static_current" > points.txt
+echo "$&tran1.zero1 $&tran1.zero2 $&tran1.zero3 $&static_zero $&static_point $&static_current" >> points.txt
 .endc

@@ -88,40 +88,61 @@ def test_staircase_refuses_a_falling_output():
 
 # OFFSET
 
-def test_offset_of_one_nanoamp_at_the_fast_transimpedance():
+def test_transimpedance_of_the_fast_corner():
     transimpedance = 65.5e3
     zero = 1e-9 * transimpedance
-    point = zero + 5e-6 * transimpedance
-    current, found = measure.offset(zero, point, 5e-6)
-    assert current == pytest.approx(1e-9, rel=1e-6)
-    assert found == pytest.approx(transimpedance, rel=1e-9)
-    current, _ = measure.offset(-zero, point - 2 * zero, 5e-6)
-    assert current == pytest.approx(-1e-9, rel=1e-6)
+    assert measure.transimpedance(zero, zero + 5e-6 * transimpedance, 5e-6) == pytest.approx(transimpedance, rel=1e-9)
+    assert measure.transimpedance(zero, zero - 5e-6 * transimpedance, -5e-6) == pytest.approx(transimpedance, rel=1e-9)
 
 
-def test_offset_needs_a_rising_second_point():
+def test_transimpedance_needs_a_rising_second_point():
     with pytest.raises(MeasureError):
-        measure.offset(1e-4, 1e-4, 5e-6)
+        measure.transimpedance(1e-4, 1e-4, 5e-6)
     with pytest.raises(MeasureError):
-        measure.offset(1e-4, 0.3, 0)
+        measure.transimpedance(1e-4, -0.3, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.transimpedance(1e-4, 0.3, 0)
+
+
+def exponential_means(final, start, tau, windows=(150e-6, 200e-6, 250e-6, 300e-6)):
+    """Means over consecutive windows of final + start exp(-t / tau)."""
+    return [final + start * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a) for a, b in zip(windows, windows[1:])]
 
 
 @pytest.mark.parametrize("start", [-10e-3, 4e-3])
 def test_settled_value_of_an_exponential_from_three_windows(start):
-    final, tau = 65.5e-6, 50e-6
-
-    def mean(a, b):
-        return final + start * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)
-
-    means = [mean(150e-6, 200e-6), mean(200e-6, 250e-6), mean(250e-6, 300e-6)]
-    assert measure.settled(means) == pytest.approx(final, abs=1e-12)
-    assert abs(means[-1] - final) > 1e-5
+    means = exponential_means(65.5e-6, start, 50e-6)
+    assert measure.settled(means) == pytest.approx(65.5e-6, abs=1e-12)
+    assert abs(means[-1] - 65.5e-6) > 1e-5
 
 
-def test_settled_keeps_the_last_mean_unless_the_decay_is_geometric():
+def test_settled_takes_steps_inside_the_floor_as_noise():
     assert measure.settled([1.0, 1.0, 1.0]) == 1.0
-    assert measure.settled([1.0, 1.1, 1.3]) == 1.3
-    assert measure.settled([1.0, 1.1, 1.05]) == 1.05
+    assert measure.settled([1.0, 1.0 + 2e-9, 1.0 - 1e-9], floor=5e-9) == 1.0 - 1e-9
+    # A decayed overshoot: the last step is inside the floor and of the other sign.
+    assert measure.settled([1.0, 1.1, 1.1 - 1e-9], floor=5e-9) == 1.1 - 1e-9
+    with pytest.raises(MeasureError):
+        measure.settled([1.0, 1.0 + 2e-9, 1.0 - 1e-9], floor=1e-9)
+    with pytest.raises(MeasureError):
+        measure.settled([1.0, 1.0, 1.0], floor=-1)
+
+
+@pytest.mark.parametrize("means", [[1.0, 1.1, 1.3], [0.0, 1.0, 1.95], [0.0, -1.0, -1.92], [1.0, 1.1, 1.2],
+                                   [1.0, 1.1, 1.05], [1.0, 0.9, 0.95], [1.0, 1.0, 1.1]])
+def test_settled_refuses_growing_slow_and_ringing_steps(means):
+    # Steps grow, decay by 0.95 or 0.92 a window, run on as a line, ring, or start in the last window.
+    with pytest.raises(MeasureError):
+        measure.settled(means)
+
+
+def test_settled_bounds_its_correction_to_nine_last_steps():
+    # Just under the ratio limit the correction is below nine times the last step, never an extrapolation to 1e10.
+    means = [0.0, 1e-3, 1e-3 + 0.89e-3]
+    found = measure.settled(means)
+    assert found == pytest.approx(means[-1] + 0.89e-3 * 0.89 / 0.11, rel=1e-9)
+    assert found - means[-1] < 9 * 0.89e-3
+    with pytest.raises(MeasureError):
+        measure.settled([0.0, 1e-3, 1e-3 + 1e-3 * (1 - 1e-7)])
     with pytest.raises(MeasureError):
         measure.settled([1.0, 1.1])
 
@@ -159,6 +180,35 @@ def test_edge_steps_see_a_jump_and_ignore_a_corner():
     assert measure.edge_steps(time, jump, [10e-6]) == pytest.approx(0.02, rel=1e-3)
     spike = [value + (0.05 if 10.1e-6 < t < 10.2e-6 else 0) for t, value in zip(time, corner)]
     assert measure.edge_steps(time, spike, [10e-6]) == pytest.approx(0.05, rel=0.05)
+
+
+@pytest.mark.parametrize("width, height, expected", [(0.3e-9, 5e-3, 0.15e-3), (200e-9, 5e-3, 5e-3), (200e-9, -8e-3, 8e-3)])
+def test_clock_edge_step_leaves_out_spikes_shorter_than_an_edge(width, height, expected):
+    time = sorted({index * 50e-9 for index in range(401)} | {10.1e-6 + index * 0.1e-9 for index in range(-20, 2021)})
+    volts = [1.5 + (height if 10.1e-6 <= t < 10.1e-6 + width else 0) for t in time]
+    assert measure.edge_steps(time, volts, [10e-6]) == pytest.approx(abs(height), rel=0.02)
+    assert measure.clock_edge_step(time, volts, [10e-6]) == pytest.approx(expected, rel=0.05)
+
+
+def test_edge_steps_and_pair_error_refuse_what_they_cannot_judge():
+    time = [index * 10e-9 for index in range(2001)]
+    flat = [1.5] * len(time)
+    with pytest.raises(MeasureError):
+        measure.edge_steps(time, flat, [])
+    with pytest.raises(MeasureError):
+        measure.edge_steps(time, flat, [19.5e-6])
+    with pytest.raises(MeasureError):
+        measure.pair_error(time, flat, 2e-6, 16e-6)
+    assert measure.pair_error(time, flat, 2e-6, 17e-6) == pytest.approx(0, abs=1e-12)
+    assert measure._clock_edges(200e-6, 203e-6) == []
+
+
+def test_clock_edges_fall_every_half_period_inside_the_window():
+    edges = measure._clock_edges(200e-6, 300e-6)
+    assert edges[0] == pytest.approx(204.89e-6)
+    assert edges[-1] == pytest.approx(294.89e-6)
+    assert len(edges) == 19
+    assert measure._clock_edges(200e-6, 300e-6, fall=3.99e-6)[0] == pytest.approx(203.99e-6)
 
 
 def test_harmonics_on_an_uneven_grid():
@@ -287,37 +337,229 @@ def test_noise_estimate_refuses_an_amplifier_above_the_total():
 
 # BENCH COMMANDS
 
-def test_offset_command_prints_the_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    transimpedance = 65.5e3
-    zero = 1e-9 * transimpedance
-    point = zero + 5e-6 * transimpedance
-    # Window means of a decay that has not settled yet: each differs from the last by half.
-    zeros = [zero + 40e-6, zero + 20e-6, zero + 10e-6]
-    points = [point - 4e-3, point - 2e-3, point - 1e-3]
-    write(tmp_path / "points.txt", "zero1 zero2 zero3 point1 point2 point3 current\n"
-          + " ".join(f"{value:.12e}" for value in zeros + points) + " 5e-06\n")
-    lines = ["time out oa"]
-    for index in range(6001):
+def table_text(names, rows):
+    return " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n"
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                                                   if " = " in line)}
+
+
+def staircase_inputs(folder, transimpedance=1e6):
+    write(folder / "samples.txt", table_text(["current", "output"], [(amps, transimpedance * amps) for amps in steps()]))
+    return ["staircase", "--full-scale", "1e-6", "--nominal", "1e6"]
+
+
+def offset_inputs(folder, offset_current=1e-9, transimpedance=65.5e3, oa_step=0.0, fall=4.89e-6):
+    # The static points carry an un-chopped offset of 0.3 mV, which the chopped windows must not see.
+    static_zero = 0.3e-3
+    zeros = exponential_means(offset_current * transimpedance, 2e-3, 50e-6)
+    write(folder / "points.txt", table_text(["zero1", "zero2", "zero3", "static_zero", "static_point", "static_current"],
+                                            [zeros + [static_zero, static_zero + 5e-6 * transimpedance, 5e-6]]))
+    rows = []
+    for index in range(3001):
         t = index * 0.1e-6
-        lines.append(f"{t:.9e} {1.5 + 0.0002 * math.sin(2 * math.pi * 1e5 * t):.9e} 1.5")
-    write(tmp_path / "wave.txt", "\n".join(lines) + "\n")
-    assert measure.main(["offset", "--window", "100e-6", "500e-6"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["ios_na"]) == pytest.approx(1.0, rel=1e-4)
-    assert float(printed["rt_kohm"]) == pytest.approx(65.5, rel=1e-6)
-    assert float(printed["ripple_mvpp"]) == pytest.approx(0.4, rel=1e-2)
-    assert float(printed["pair_na"]) == pytest.approx(0, abs=1e-3)
-    assert float(printed["oa_step_mv"]) == pytest.approx(0, abs=1e-6)
+        # oa moves by oa_step 50 ns after every clock edge, up and down in turn.
+        edges = math.floor((t - fall - 50e-9) / 5e-6) + 1
+        rows.append((t, 1.5 + 0.0002 * math.sin(2 * math.pi * 1e5 * t), 1.5 + oa_step * (edges % 2)))
+    write(folder / "wave.txt", table_text(["time", "out", "oa"], rows))
+    return ["offset", "--window", "200e-6", "300e-6", "--fall", str(fall)]
 
 
-def test_commands_fail_on_missing_input(tmp_path, monkeypatch):
+def sine_inputs(folder, gain=1.0, transimpedance=1.2e6, third=0.0, levels=(0.5e-6, -0.5e-6)):
+    write(folder / "levels.txt", table_text(["current", "output"], [(amps, transimpedance * amps) for amps in levels]))
+    rows = []
+    for index in range(3001):
+        t = index * 1e-6
+        fundamental = gain * transimpedance * 1e-6 * math.sin(2 * math.pi * 1e3 * t)
+        rows.append((t, 1.5 + fundamental + third * math.sin(2 * math.pi * 3e3 * t)))
+    write(folder / "wave.txt", table_text(["time", "out"], rows))
+    return ["sine", "--frequency", "1e3", "--amplitude", "1e-6", "--start", "1e-3", "--periods", "2"]
+
+
+def one_pole(corner):
+    return [(f, 1e6 / abs(1 + 1j * f / corner)) for f in frequencies(1, 1e6)]
+
+
+def bandwidth_inputs(folder, corners=(2e3, 3e3)):
+    for name, corner in zip(("phase1.txt", "phase2.txt"), corners):
+        write(folder / name, table_text(["frequency", "magnitude"], one_pole(corner)))
+    return ["bandwidth", "phase1.txt", "phase2.txt"]
+
+
+def loop_inputs(folder, seconds=(1e6, 3e6)):
+    frequency = frequencies(0.001, 1e7, 10)
+    cases = []
+    for index, second in enumerate(seconds):
+        # Split the loop gain into the two ratios that a 1 kOhm source into a 1 MOhm input would give.
+        ratio = 1e3 / 1e6
+        for kind in ("voltage", "current"):
+            rows = []
+            for f in frequency:
+                gain = 1e6 / (1j * f + 1e-2) / (1 + 1j * f / second) * (1 + ratio)
+                value = gain + ratio if kind == "voltage" else (1 + gain) / ratio
+                rows.append((f, value.real, value.imag))
+            write(folder / f"case{index}_{kind}.txt", table_text(["frequency", "real", "imaginary"], rows))
+        cases.append(f"case{index}")
+    return ["loop", *cases]
+
+
+def noise_inputs(folder, levels=(1e-12, 3e-12)):
+    frequency = frequencies(0.001, 1e7, 10)
+    write(folder / "amplifier.txt", table_text(["frequency", "density"], [(f, 2e-8) for f in frequency]))
+    cases = []
+    for index, level in enumerate(levels):
+        write(folder / f"noise_case{index}.txt", table_text(["frequency", "density"], [(f, level) for f in frequency]))
+        write(folder / f"current_case{index}.txt", table_text(["frequency", "magnitude"], [(f, 1e6) for f in frequency]))
+        write(folder / f"gate_case{index}.txt", table_text(["frequency", "magnitude"], [(f, 1) for f in frequency]))
+        cases.append(f"case{index}")
+    return ["noise", *cases]
+
+
+# A short RANGE schedule: (time, range after it in uA, input current, 1 for a RANGE edge).
+SCHEDULE = [(0.0, 1, 0.5e-6, 0), (1e-3, 10, 0.5e-6, 1), (2e-3, 1, 0.5e-6, 1), (3e-3, 1, -0.5e-6, 0),
+            (4e-3, 10, -0.5e-6, 1), (5e-3, 1, -0.5e-6, 1)]
+
+
+def range_run(schedule=SCHEDULE, taus=None, end=6e-3, offset=0.2e-3, bumps=()):
+    """(time, OUT less VCM, oa) of a run that moves to R_T x current + offset exponentially after every event.
+    taus gives each event's time constant; bumps are (start, height) of 50 us plateaus added to oa."""
+    taus = taus or [50e-6] * len(schedule)
+    time = [index * 0.5e-6 for index in range(int(round(end / 0.5e-6)) + 1)]
+    out, level = [], None
+    for t in time:
+        past = [index for index, event in enumerate(schedule) if event[0] <= t][-1]
+        targets = [offset + event[2] * (1e6 if event[1] == 1 else 1e5) for event in schedule]
+        start = targets[past - 1] if past else targets[0]
+        out.append(targets[past] + (start - targets[past]) * math.exp(-(t - schedule[past][0]) / taus[past]))
+    oa = [v + sum(height for begin, height in bumps if begin <= t < begin + 50e-6) for t, v in zip(time, out)]
+    return time, out, oa
+
+
+def rangestep_inputs(folder, **options):
+    time, out, oa = range_run(**options)
+    write(folder / "events.txt", table_text(["time", "range", "current", "kind"], SCHEDULE))
+    write(folder / "wave.txt", table_text(["time", "out", "oa"], zip(time, out, oa)))
+    return ["rangestep"]
+
+
+COMMANDS = {"staircase": staircase_inputs, "offset": offset_inputs, "sine": sine_inputs, "bandwidth": bandwidth_inputs,
+            "loop": loop_inputs, "noise": noise_inputs, "rangestep": rangestep_inputs}
+
+
+@pytest.mark.parametrize("command", sorted(COMMANDS))
+def test_every_command_fails_on_a_missing_or_garbled_input(tmp_path, monkeypatch, capsys, command):
+    arguments = COMMANDS[command](tmp_path)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert measure.main(["staircase", "--full-scale", "1e-6", "--nominal", "1e6"]) == 1
+    assert measure.main(arguments) == 1
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["staircase", "--full-scale", "1e-6", "--nominal", "1e6"]) == 1
-    write(tmp_path / "samples.txt", "current output\n1e-6 x\n")
-    assert measure.main(["staircase", "--full-scale", "1e-6", "--nominal", "1e6"]) == 1
+    assert measure.main(arguments) == 0
+    for path in sorted(tmp_path.iterdir()):
+        text = path.read_text()
+        lines = text.splitlines()
+        header, first = lines[0].split(), lines[1].split()
+        garbled = [
+            "",
+            lines[0] + "\n",
+            text.replace(lines[1], " ".join(["x"] + first[1:]), 1),
+            text.replace(lines[1], " ".join(first[:-1]), 1),
+            text.replace(lines[0], " ".join(["renamed"] + header[1:]), 1),
+        ]
+        path.unlink()
+        assert measure.main(arguments) == 1, f"{path.name} missing"
+        for version in garbled:
+            path.write_text(version)
+            assert measure.main(arguments) == 1, f"{path.name} garbled as {version[:40]!r}"
+        path.write_text(text)
+    assert measure.main(arguments) == 0
+    capsys.readouterr()
+
+
+def test_staircase_command_prints_the_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(staircase_inputs(tmp_path, 1.02e6)) == 0
+    figures = printed(capsys)
+    assert figures["rt_kohm"] == pytest.approx(1020, rel=1e-6)
+    assert figures["err_pct_fs"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["dev_pct_fs"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset_current, oa_step", [(1e-9, 0.0), (-0.4e-9, 3e-3)])
+def test_offset_command_prints_the_figures(tmp_path, monkeypatch, capsys, offset_current, oa_step):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(offset_inputs(tmp_path, offset_current, oa_step=oa_step)) == 0
+    figures = printed(capsys)
+    assert figures["ios_na"] == pytest.approx(offset_current * 1e9, rel=1e-5)
+    assert figures["rt_kohm"] == pytest.approx(65.5, rel=1e-6)
+    assert figures["ripple_mvpp"] == pytest.approx(0.4, rel=1e-2)
+    assert figures["pair_na"] == pytest.approx(0, abs=1e-3)
+    assert figures["oa_step_mv"] == pytest.approx(oa_step * 1e3, abs=1e-3)
+
+
+def test_offset_command_refuses_a_run_that_has_not_settled(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = offset_inputs(tmp_path)
+    path = tmp_path / "points.txt"
+    table = measure.read_table(path)
+    # A near-linear drift of 1 uV a window, which once extrapolated to 1e10.
+    drift = [table["zero1"][0], table["zero1"][0] + 1e-6, table["zero1"][0] + 2e-6 - 1e-15]
+    table.update(zero1=[drift[0]], zero2=[drift[1]], zero3=[drift[2]])
+    write(path, table_text(list(table), [[values[0] for values in table.values()]]))
+    assert measure.main(arguments) == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def test_offset_command_finds_the_edges_of_a_longer_gap(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(offset_inputs(tmp_path, oa_step=2e-3, fall=3.99e-6)) == 0
+    assert printed(capsys)["oa_step_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain, third", [(1.0, 0.0), (0.5, 0.012), (0.708, 0.0)])
+def test_sine_command_against_the_run_own_transimpedance(tmp_path, monkeypatch, capsys, gain, third):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(sine_inputs(tmp_path, gain, third=third)) == 0
+    figures = printed(capsys)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(gain), abs=1e-3)
+    assert figures["rt_kohm"] == pytest.approx(1200, rel=1e-9)
+    if third:
+        assert figures["thd_db"] == pytest.approx(20 * math.log10(third / (gain * 1.2)), abs=0.01)
+
+
+@pytest.mark.parametrize("levels", [(0.5e-6, -0.5e-6), (-0.5e-6, 0.5e-6)])
+def test_sine_command_takes_the_levels_in_either_order(tmp_path, monkeypatch, capsys, levels):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(sine_inputs(tmp_path, 0.9, levels=levels)) == 0
+    assert printed(capsys)["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-3)
+
+
+def test_sine_command_refuses_a_falling_or_single_level(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = sine_inputs(tmp_path)
+    write(tmp_path / "levels.txt", table_text(["current", "output"], [(0.5e-6, -0.6), (-0.5e-6, 0.6)]))
+    assert measure.main(arguments) == 1
+    write(tmp_path / "levels.txt", table_text(["current", "output"], [(0.5e-6, 0.6), (0.5e-6, 0.6)]))
+    assert measure.main(arguments) == 1
+    write(tmp_path / "levels.txt", table_text(["current", "output"], [(0.5e-6, 0.6)]))
+    assert measure.main(arguments) == 1
+    capsys.readouterr()
+
+
+@pytest.mark.parametrize("corners", [(2e3, 3e3), (3e3, 2e3)])
+def test_bandwidth_command_takes_the_lower_phase(tmp_path, monkeypatch, capsys, corners):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(bandwidth_inputs(tmp_path, corners)) == 0
+    assert printed(capsys)["bw_khz"] == pytest.approx(2.0, rel=2e-3)
+
+
+def test_bandwidth_is_taken_at_3_db_of_the_lowest_frequency():
+    # A shelf that falls by 6 dB in all: -3 dB lies at sqrt(2) kHz, and -6 dB is never reached.
+    frequency = frequencies(1, 1e6)
+    shelf = [abs((1 + 1j * f / 2e3) / (1 + 1j * f / 1e3)) for f in frequency]
+    assert measure.bandwidth(frequency, shelf) == pytest.approx(1e3 * math.sqrt(2), rel=2e-3)
+    with pytest.raises(MeasureError):
+        measure.bandwidth(frequency, [0.0] + shelf[1:])
 
 
 def test_tian_removes_the_loading_error():
@@ -329,51 +571,84 @@ def test_tian_removes_the_loading_error():
     assert measure.tian(current, voltage) == pytest.approx(measure.tian(voltage, current))
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_loop_and_noise_commands_take_the_worse_case(tmp_path, monkeypatch, capsys, order):
+@pytest.mark.parametrize("order", [(1e6, 3e6), (3e6, 1e6)])
+def test_loop_command_takes_the_worse_case(tmp_path, monkeypatch, capsys, order):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    frequency = frequencies(0.001, 1e7, 10)
-    cases = []
-    for index, second in zip(order, (1e6, 3e6)):
-        # Split the loop gain into the two ratios that a 1 kOhm source into a 1 MOhm input would give.
-        ratio = 1e3 / 1e6
-        for kind in ("voltage", "current"):
-            rows = []
-            for f in frequency:
-                true = 1e6 / (1j * f + 1e-2) / (1 + 1j * f / second)
-                gain = true * (1 + ratio)
-                value = gain + ratio if kind == "voltage" else (1 + gain) / ratio
-                rows.append(f"{f:.12e} {value.real:.12e} {value.imag:.12e}")
-            write(tmp_path / f"case{index}_{kind}.txt", "frequency real imaginary\n" + "\n".join(rows) + "\n")
-        cases.append(f"case{index}")
-    assert measure.main(["loop", *cases]) == 0
-    margin = float(capsys.readouterr().out.splitlines()[-1].split(" = ")[1])
+    assert measure.main(loop_inputs(tmp_path, order)) == 0
+    margin = printed(capsys)["pm_deg"]
     assert margin == pytest.approx(90 - math.degrees(math.atan(math.sqrt((math.sqrt(5) - 1) / 2))), abs=0.3)
-    write(tmp_path / "amplifier.txt", "frequency density\n" + "\n".join(f"{f:.9e} 2e-08" for f in frequency) + "\n")
-    cases = []
-    for index, level in zip(order, (1e-12, 3e-12)):
-        write(tmp_path / f"noise_case{index}.txt", "frequency density\n" + "\n".join(f"{f:.9e} {level:.9e}" for f in frequency) + "\n")
-        write(tmp_path / f"current_case{index}.txt", "frequency magnitude\n" + "\n".join(f"{f:.9e} 1e+06" for f in frequency) + "\n")
-        write(tmp_path / f"gate_case{index}.txt", "frequency magnitude\n" + "\n".join(f"{f:.9e} 1" for f in frequency) + "\n")
-        cases.append(f"case{index}")
-    assert measure.main(["noise", *cases]) == 0
-    rms = float(capsys.readouterr().out.splitlines()[-1].split(" = ")[1])
-    assert rms == pytest.approx(3 * math.sqrt(1e3 - 0.01), rel=1e-6)
 
 
-def test_range_settling_on_a_synthetic_run():
-    time = [index * 0.5e-6 for index in range(6001)]
-    events = [(0.0, 1.0, 0.5e-6, 0), (1e-3, 10.0, 0.5e-6, 1), (2e-3, 1.0, 0.5e-6, 1)]
+@pytest.mark.parametrize("order", [(1e-12, 3e-12), (3e-12, 1e-12)])
+def test_noise_command_takes_the_worse_case(tmp_path, monkeypatch, capsys, order):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(noise_inputs(tmp_path, order)) == 0
+    assert printed(capsys)["in_rms_pa"] == pytest.approx(3 * math.sqrt(1e3 - 0.01), rel=1e-6)
 
-    def level(t):
-        if t < 1e-3:
-            return 0.5
-        if t < 2e-3:
-            return 0.05 + 0.45 * math.exp(-(t - 1e-3) / 50e-6)
-        return 0.5 - 0.45 * math.exp(-(t - 2e-3) / 100e-6)
 
-    out = [level(t) for t in time]
-    settle, glitch = measure.range_settling(time, out, out, events)
-    # The 10 uA range settles to 1 mV of a 1 V full scale, the 1 uA range to 1 mV as well, and the slower one counts.
+# RANGE STEP
+
+@pytest.mark.parametrize("slow", [1, 2])
+def test_range_settling_takes_the_slower_edge_in_either_order(slow):
+    taus = [50e-6] * len(SCHEDULE)
+    taus[slow] = 100e-6
+    time, out, oa = range_run(taus=taus)
+    settle, glitch = measure.range_settling(time, out, oa, SCHEDULE)
+    # 0.45 V to within 1 mV, with the one-period mean trailing by half a period.
     assert settle == pytest.approx(100e-6 * math.log(450) + 5e-6, abs=8e-6)
     assert glitch == pytest.approx(0, abs=1e-6)
+
+
+def test_range_settling_ignores_the_vcm_level_and_a_one_sided_schedule():
+    schedule = [(0.0, 1, 0.5e-6, 0), (1e-3, 10, 0.5e-6, 1), (2e-3, 1, 0.5e-6, 1), (3e-3, 1, 0.0, 0),
+                (4e-3, 10, 0.0, 1), (5e-3, 1, 0.0, 1)]
+    taus = [50e-6, 50e-6, 120e-6, 50e-6, 50e-6, 50e-6]
+    time, out, oa = range_run(schedule, taus)
+    expected = 120e-6 * math.log(450) + 5e-6
+    assert measure.range_settling(time, out, oa, schedule)[0] == pytest.approx(expected, abs=8e-6)
+    absolute = [1.5 + value for value in out]
+    assert measure.range_settling(time, absolute, oa, schedule)[0] == pytest.approx(expected, abs=8e-6)
+
+
+def test_range_settling_band_follows_the_run_own_transimpedance():
+    # Both ranges 1.39 times their nominal value widen the band in proportion: 0.625 V settles to 1.39 mV.
+    schedule = [(0.0, 1, 0.5e-6, 0), (1e-3, 10, 0.5e-6, 1), (2e-3, 1, 0.5e-6, 1), (3e-3, 1, -0.5e-6, 0),
+                (4e-3, 10, -0.5e-6, 1), (5e-3, 1, -0.5e-6, 1)]
+    taus = [50e-6, 50e-6, 100e-6, 50e-6, 50e-6, 50e-6]
+    time, out, oa = range_run(schedule, taus)
+    scaled = [1.39 * value for value in out]
+    settle = measure.range_settling(time, scaled, oa, schedule)[0]
+    assert settle == pytest.approx(100e-6 * math.log(0.45 / 1e-3) + 5e-6, abs=8e-6)
+
+
+@pytest.mark.parametrize("tau", [400e-6, 600e-6])
+def test_range_settling_refuses_a_segment_that_ends_unsettled(tau):
+    # Judged against its own end, such a segment would pass; its settled value lies 0.03 V or more away.
+    taus = [50e-6] * len(SCHEDULE)
+    taus[2] = tau
+    time, out, oa = range_run(taus=taus)
+    with pytest.raises(MeasureError):
+        measure.range_settling(time, out, oa, SCHEDULE)
+
+
+@pytest.mark.parametrize("depths", [(5e-3, 12e-3), (12e-3, 5e-3)])
+def test_range_glitch_is_the_worst_excursion_in_either_order(depths):
+    # Each edge from the 1 uA range gets a plateau beyond both of its levels, 700 us after it: down from +FS/2 and
+    # up from -FS/2. A larger one between the levels does not count.
+    bumps = [(1.7e-3, -depths[0]), (4.7e-3, depths[1]), (2.7e-3, -0.1)]
+    time, out, oa = range_run(bumps=bumps)
+    assert measure.range_settling(time, out, oa, SCHEDULE)[1] == pytest.approx(12e-3, rel=1e-3)
+
+
+def test_range_settling_refuses_a_schedule_it_cannot_judge():
+    time, out, oa = range_run()
+    with pytest.raises(MeasureError):
+        measure.range_settling(time, out, oa, [])
+    with pytest.raises(MeasureError):
+        measure.range_settling(time, out, oa, [SCHEDULE[1], SCHEDULE[0], *SCHEDULE[2:]])
+    with pytest.raises(MeasureError):
+        measure.range_settling(time, out, oa, [(event[0], event[1], event[2], 0) for event in SCHEDULE])
+    with pytest.raises(MeasureError):
+        measure.range_settling(time, out, oa, [(event[0], event[1], 0.5e-6, event[3]) for event in SCHEDULE])
+    with pytest.raises(MeasureError):
+        measure.range_settling(time, out, oa, [*SCHEDULE, (5.95e-3, 10, 0.0, 1)])
