@@ -31,7 +31,7 @@ output sensed at the top of the selected resistor (Kelvin), and a two-section RC
 | VSS | ground | 0 V | ground and substrate |
 | WE | analog in | VCM | working electrode, summing node |
 | VCM | analog in | 1.5 V | reference from the host; WE potential and output zero |
-| PH1, PH2 | logic in | 0 / VDD | non-overlapping 100 kHz chopping clock from the host, a gap of 100 ns or more (see below) |
+| PH1, PH2 | logic in | 0 / VDD | non-overlapping 100 kHz chopping clock from the host, a gap of 100 ns to 1 us (see below) |
 | RANGE | logic in | 0 / VDD | high selects +-1 uA (1 MOhm), low selects +-10 uA (100 kOhm) |
 | OUT | analog out | VCM +- 1.4 V | filtered output for the host's ADC (see below) |
 
@@ -39,8 +39,40 @@ The host's ADC should sample OUT with at least 200 us of acquisition on a 2 pF s
 sample period of n + 1/2 chopping periods (25.5 periods gives 3.92 kS/s), and average consecutive pairs of
 samples. The chopping ripple then cancels in each pair.
 
-A longer gap between PH1 and PH2 moves the offset. With a 1 us gap the 10 uA range at ff reads 0.28 to
-0.83 nA (mean and 3 sigma over 10 samples, run V4), against -0.17 to 0.23 nA with 100 ns.
+## Operating conditions
+
+| Condition | Range | Shown by |
+|---|---|---|
+| VDD | 3.0 to 3.6 V | every row, at its corners |
+| Temperature | -20 to 85 C | every row, at its corners |
+| VCM | 1.45 to 1.55 V | +-FS held in both ranges at ss and 3.0 V, at both ends (run P1) |
+| Clock gap between PH1 and PH2 | 100 ns to 1 us | offset_gap_10u, the 10 uA offset with a 1 us gap at ff (CI) |
+| ADC | 2 pF, 200 us acquisition, n + 1/2 chopping periods, pairs averaged | sampler and pair rows (CI) |
+| Electrode | Rs at least 1 kOhm, Cdl up to 10 uF | loop margin and settling at ss at both ends of Cdl (run E1) |
+
+A longer clock gap moves the offset (finding S2 of the Design review), so the gap is limited to the 1 us
+at which the offset row still holds. That row runs in the 10 uA range only, where an offset voltage at WE
+gives ten times the current that it gives in the 1 uA range.
+
+At ss and 3.0 V the output stage reaches +-FS in both ranges for VCM from 1.40 to 1.55 V, with the end
+error under 0.001 % FS. At 1.60 V the 10 uA range misses the negative end by 0.33 % FS, at 1.35 V
+both ranges miss the positive end by about 3 %, and at 1.30 V there is no operating point (run P1). The stated tolerance of +-50 mV keeps both ends inside this.
+
+The loop sees the electrode through Rs. With Rs of 1 kOhm the phase margin at ss stays between 69.9 and
+108 deg for Cdl from 100 pF to 10 uF (run E1). A low-resistance electrode is not allowed: with Rs of
+100 Ohm the margin falls to 30.8 deg with 10 nF and 21.7 deg with 1 uF (run E1). Such an electrode
+needs a 1 kOhm resistor in series with WE. Because the loop's input looks inductive (R_f over the
+loop's unity-gain frequency), part of a current step goes into the double-layer capacitance and returns
+only slowly, so settling grows with Cdl. Settling of OUT to 0.1 % FS after a full-scale step, at ss with Rs of 1 kOhm:
+
+| Cdl | 1 uA range | 10 uA range |
+|---|---|---|
+| 100 pF | 0.57 ms | 0.30 ms |
+| 10 nF | 0.48 ms | 0.29 ms |
+| 1 uF | 4.8 ms | 3.1 ms |
+| 10 uF | 17 ms or more | 4.6 ms |
+
+Runs P1 and E1 are listed in the Verification document under Runs outside CI.
 
 The top level is `.subckt tia VDD VSS WE VCM PH1 PH2 RANGE OUT` in ip/tia.spice.
 
