@@ -58,8 +58,8 @@ At ss and 3.0 V the output stage reaches +-FS in both ranges for VCM from 1.40 t
 error under 0.001 % FS. At 1.60 V the 10 uA range misses the negative end by 0.33 % FS, at 1.35 V
 both ranges miss the positive end by about 3 %, and at 1.30 V there is no operating point (run P1). The stated tolerance of +-50 mV keeps both ends inside this.
 
-The loop sees the electrode through Rs. With Rs of 1 kOhm the phase margin at ss stays between 69.9 and
-108 deg for Cdl from 100 pF to 10 uF (run E1). A low-resistance electrode is not allowed: with Rs of
+The loop sees the electrode through Rs. With Rs of 1 kOhm the phase margin stays between 69.9 and 108 deg for
+Cdl from 100 pF to 10 uF at ss, and at least 70.4 deg at tt and ff with 100 pF and 10 nF (run E1). A low-resistance electrode is not allowed: with Rs of
 100 Ohm the margin falls to 30.8 deg with 10 nF and 21.7 deg with 1 uF (run E1). Such an electrode
 needs a 1 kOhm resistor in series with WE. Because the loop's input looks inductive (R_f over the
 loop's unity-gain frequency), part of a current step goes into the double-layer capacitance and returns
