@@ -8,9 +8,9 @@ is not committed.
 
 .. image:: core.png
 
-``doc/core.png`` is generated from the two GDS files by ``layout/render.py`` (OTA on the left, chopper
-on the right, same scale; NWell light blue, active green, poly red, Metal1 blue, Metal2 yellow, Metal3
-purple).
+``doc/core.png`` is generated from the two GDS files by ``layout/render.py``, run with ``$PYTHON_EXE``
+after ``make layout``. The OTA is on the left and the chopper on the right, at the same scale. NWell is
+light blue, active green, poly red, Metal1 blue, Metal2 yellow and Metal3 purple.
 
 How a cell is built
 -------------------
@@ -78,8 +78,8 @@ Matching
 - **Channel order.** The pair's channels and the bus are ordered fold_a, ga, tail, gb, fold_b, and the
   sink channels fold_a, VSS, ibn, fold_b, so both gates and both folding nodes have the same neighbours.
 
-Wiring capacitance from ``signoff extract signoff/core.toml`` (commit bd2a864), summed over every other
-net:
+Wiring capacitance of the extracted netlists of ``signoff run signoff/core.toml`` on commit f08a82b,
+summed over every other net (1.99 pF in the OTA and 51.7 fF in the chopper in all):
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ net:
      - 143 fF of each is to tail (the pair's own well); 47 fF each to its own folding node, under 1 fF to
        the other
    * - fold_a, fold_b
-     - 157.4, 143.4
+     - 147.8, 133.4
      - low-impedance folding nodes, left uneven by the bus below the pair
 
 Guard rings and ties
@@ -123,30 +123,43 @@ Checks
      - 0 errors
      - match
    * - ota
-     - 24607
-     - 153.61 x 160.19
+     - 25563
+     - 155.18 x 164.73
      - 0 errors
      - match
 
-The core takes 0.025 mm2. DRC (the kit's KLayout deck) and LVS (Magic and netgen) are from
-``signoff run signoff/core.toml`` at commit c0b35b0, which also passed pex. The planted layout fault
-``tests/faults/pair_drain_crossed.patch`` wires the drain of two xpair_a fingers to fold_b, and LVS
-catches it (``signoff run signoff/core.toml --only lvs,faults``).
+The core takes 0.026 mm2. DRC (the kit's KLayout deck, one thread), LVS (Magic and netgen) and
+extraction are from ``signoff run signoff/core.toml`` on commit f08a82b. In the same run the planted
+layout fault ``tests/faults/pair_drain_crossed.patch``, which wires the drain of two xpair_a fingers to
+fold_b, was caught by LVS of the OTA.
 
-Both core benches were run once on the extracted netlists at tt:
+Both core benches ran on the extracted netlists in that run, at the three corners of the specification:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Result
-     - Run
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
    * - chopper_pump
-     - 0.0743 nA pumped into WE (limit +-0.3 nA)
-     - ``signoff sim signoff/core.toml chopper_pump --corner tt``, commit 99268cc
+     - current pumped into WE (nA)
+     - +-0.3
+     - 0.073
+     - 0.039
+     - 0.109
    * - ota_follower
-     - not measured: the loop gain's phase is -180 deg at the lowest frequency
-     - ``signoff sim signoff/core.toml ota_follower --corner tt``, commit 99268cc
+     - phase margin, worse phase (deg)
+     - min 50
+     - 73.2
+     - 73.2
+     - 71.9
+
+The run took 14.5 CPU minutes (9.1 minutes on two cores), of which the three chopper_pump runs took
+4.3 to 5.1 minutes each. The follower's return ratio at 1 mHz is positive at every corner on the extracted OTA
+(1.2e6 at tt, 6.8e5 at ff), so its loop is negative feedback down to DC.
 
 Changing the schematic
 ----------------------
