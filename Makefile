@@ -29,13 +29,13 @@ sim:
 # block's shortest bench with the whole circuit's at the crossings
 blocks:
 	mkdir -p build
-	signoff sim $(BLOCKS) bias_op bias_startup chopper_ron chopper_leak ota_offset ota_chop feedback_ron \
-		feedback_rt feedback_ratio feedback_range lowpass_ac lowpass_adc lowpass_noise \
+	signoff sim $(BLOCKS) bias_op bias_startup chopper_ron chopper_leak ota_offset ota_chop ota_loop ota_noise \
+		class_ab_swing feedback_ron feedback_rt feedback_ratio feedback_range lowpass_ac lowpass_adc lowpass_noise \
 		--corner tt,ss,ff -j 2 --out build/blocks | tee build/blocks.log
 
 crossings:
 	mkdir -p build
-	signoff sim $(BLOCKS) bias_op chopper_ron feedback_ron lowpass_ac points loop \
+	signoff sim $(BLOCKS) bias_op chopper_ron feedback_ron lowpass_ac class_ab_swing ota_loop points loop \
 		--corner ff_3v0,ss_bcs,ff_wcs,sf,fs -j 2 --out build/crossings | tee build/crossings.log
 
 pending:
