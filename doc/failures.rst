@@ -24,14 +24,19 @@ OTA and output stage
   give about 4 ns of make-before-break.
 - **Operating point lost in static benches** once the slow buffers were in. The static benches set the
   latch nodes by .nodeset.
-- **Loop gain negative at DC, open.** With the loop bench's sweep started at 1 mHz instead of 1 Hz, the
-  return ratio at the OTA gate reads -1e7 at DC at tt (phase -179 deg) and -5e5 at ff (signoff sim of the
-  loop bench at each corner), turning to the expected integrator (-90 to -105 deg) above about 0.1 Hz
-  (tt) and 1 Hz (ff). A 1 mV DC step in the injection source confirms it at tt: the gate moves by
-  -0.1 nV. The closed loop is stable (a 10 nA pulse in the static phase settles, and every chopped bench
-  converts), so the loop opened at the gate has a right-half-plane pole, some local loop with a gain
-  above one. It is not found yet, so the stability row stays open. The crossover margin is 67.1 deg at
-  tt and ss (run V1, sweep from 1 Hz).
+- **Loop gain negative at DC.** With the loop bench's sweep started at 1 mHz instead of 1 Hz, the return
+  ratio at the OTA gate read -1e7 at DC at tt (phase -179 deg) and -5e5 at ff, turning to the expected
+  integrator above about 0.1 Hz (tt) and 1 Hz (ff), and the follower's loop gain read -1000 at tt. The
+  closed loop still settled in every transient bench. The cause was impact ionisation in class_ab's
+  floating NMOS, which had 2.06 V (tt) to 2.56 V (ff) across it and sent 0.2 to 2.9 nA to the substrate,
+  enough to turn the net conductance at gp and gn negative. A diode in series with the drain of each
+  floating device, copied in the OTA's replica, takes about 1 V off. The return ratio at DC is now
+  3.07e6 at tt, 2.62e6 at ss and 1.89e6 at ff, with 72.2, 71.8 and 71.2 deg of margin (``signoff sim
+  signoff/tia.toml loop`` at each corner on the extracted core), and the follower's is 6.8e5 to 1.2e6.
+- **Tail above the sinks.** The 16 uA tail over 11 uA sinks let a fully steered pair pull one folding
+  branch up to 2.25 V in overload, where Newton first diverged. With the drop diodes the tail went to
+  10 uA under 12 uA sinks, so a folding node keeps its sink current whichever way the pair is steered.
+  The overload bench shows the recovery.
 
 Chopper and bias
 ~~~~~~~~~~~~~~~~
