@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before and during the first build, each time by reading the specification
 and the plan and working concrete cases through them. The table keeps every finding, what we did about
 it and what shows it here. R1 to R8 are from the first review; S1 to S3 are from the second, which came
-with the first whole circuit. Runs are named as in the Verification document.
+with the first whole circuit. P1 to P3 give the reasons for the limits of the project rows that hold R2,
+S2 and R7. Runs are named as in the Verification document.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +97,24 @@ with the first whole circuit. Runs are named as in the Verification document.
        mean of consecutive pairs. The benches sample at that rate.
      - pair_1u and pair_10u (project rows: the ripple left in such a pair mean, 30 samples at three
        corners)
+   * - P1
+     - A step of oa at a clock edge that the offset benches only printed could grow with a later change
+       and reach the rail at ss full scale, as in R2, without any row failing.
+     - moderate
+     - The step on 10 ns means is held to 20 mV, the chopper ripple that the oa range of 0.09 to 2.91 V
+       (ss, 3.0 V, R_f = 1.39 MOhm) already carries with 70 dB of loop gain at its ends.
+     - oa_step_1u and oa_step_10u (project rows, 30 samples at tt, ss and ff)
+   * - P2
+     - The latch of S2 holds the old phase through a long gap, and a step at the end of a 1 us gap is not
+       seen by the rows without a gap.
+     - moderate
+     - The same 20 mV limit as P1 applies with a 1 us gap. The gap case runs at ff only, as offset_gap_10u
+       does, and the three corners are held by oa_step_10u.
+     - oa_step_gap_10u (project row, 10 samples at ff)
+   * - P3
+     - A short of oa to VCM while both force paths change, as in R7, shows only as a brief excursion of oa
+       that the settling row does not judge.
+     - moderate
+     - The excursion of oa beyond its levels before and after a RANGE edge, on one-period means, is held
+       to 20 mV, inside the ripple allowance of the oa range in P1. A short of R7 moves oa by hundreds of mV.
+     - rangestep_glitch (project row, +FS/2, zero and -FS/2 at every corner)
