@@ -393,6 +393,34 @@ def run_offset(arguments):
     _say("oa_step_mv", 1e3 * clock_edge_step(time, amplifier, _clock_edges(start, stop, fall=arguments.fall)))
 
 
+def run_level(arguments):
+    path = _directory() / "level.txt"
+    table = read_table(path)
+    current = column(table, "current", path)[0]
+    output = settled([column(table, f"mean{index}", path)[0] for index in (1, 2, 3)], SETTLED_NOISE * arguments.nominal)
+    _say("in_ua", current * 1e6)
+    _say("out_mv", output * 1e3)
+
+
+def run_conversion(arguments):
+    """Line through the levels of one range, each read from its own run's folder under the bench's folder."""
+    paths = sorted(Path(arguments.folder).glob("*/level.txt"))
+    if len(paths) < 3:
+        raise MeasureError(f"{arguments.folder}: {len(paths)} runs with a level.txt; a line needs 3 or more")
+    levels = []
+    for path in paths:
+        table = read_table(path)
+        means = [column(table, f"mean{index}", path)[0] for index in (1, 2, 3)]
+        levels.append((column(table, "current", path)[0], settled(means, SETTLED_NOISE * arguments.nominal)))
+    levels.sort()
+    for current, output in levels:
+        print(f"* {current * 1e6:+8.3f} uA  {output * 1e3:+9.3f} mV")
+    figures = staircase([current for current, _ in levels], [output for _, output in levels], arguments.full_scale,
+                        arguments.nominal)
+    for name in ("rt_kohm", "err_pct_fs", "dev_pct_fs"):
+        _say(name, figures[name])
+
+
 def _clock_edges(start, stop, half_period=5e-6, fall=4.89e-6):
     """Times at which a phase of the rig's clock starts to fall, opening the gap, with 2 us clear at both ends."""
     edges, edge = [], fall + math.floor(start / half_period) * half_period
@@ -679,6 +707,14 @@ def main(argv=None):
     command.add_argument("--fall", type=float, default=4.89e-6, help="time in the period at which PH1 starts to fall")
     command.add_argument("--window", type=float, nargs=2, required=True)
     command.set_defaults(run=run_offset)
+    command = commands.add_parser("level")
+    command.add_argument("--nominal", type=float, required=True)
+    command.set_defaults(run=run_level)
+    command = commands.add_parser("conversion")
+    command.add_argument("--full-scale", type=float, required=True)
+    command.add_argument("--nominal", type=float, required=True)
+    command.add_argument("folder")
+    command.set_defaults(run=run_conversion)
     command = commands.add_parser("sine")
     command.add_argument("--frequency", type=float, required=True)
     command.add_argument("--amplitude", type=float, required=True)

@@ -367,6 +367,11 @@ def offset_inputs(folder, offset_current=1e-9, transimpedance=65.5e3, oa_step=0.
     return ["offset", "--window", "200e-6", "300e-6", "--fall", str(fall)]
 
 
+def level_text(current, transimpedance, start=2e-3):
+    means = exponential_means(transimpedance * current, start, 50e-6)
+    return table_text(["mean1", "mean2", "mean3", "current"], [means + [current]])
+
+
 def sine_inputs(folder, gain=1.0, transimpedance=1.2e6, third=0.0, levels=(0.5e-6, -0.5e-6)):
     write(folder / "levels.txt", table_text(["current", "output"], [(amps, transimpedance * amps) for amps in levels]))
     rows = []
@@ -444,7 +449,12 @@ def rangestep_inputs(folder, **options):
     return ["rangestep"]
 
 
-COMMANDS = {"staircase": staircase_inputs, "offset": offset_inputs, "sine": sine_inputs, "bandwidth": bandwidth_inputs,
+def level_inputs(folder):
+    write(folder / "level.txt", level_text(0.5e-6, 1e6))
+    return ["level", "--nominal", "1e6"]
+
+
+COMMANDS = {"staircase": staircase_inputs, "offset": offset_inputs, "level": level_inputs, "sine": sine_inputs, "bandwidth": bandwidth_inputs,
             "loop": loop_inputs, "noise": noise_inputs, "rangestep": rangestep_inputs}
 
 
@@ -534,6 +544,17 @@ def test_sine_command_takes_the_levels_in_either_order(tmp_path, monkeypatch, ca
     assert printed(capsys)["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-3)
 
 
+def test_sine_command_reads_the_gain_against_the_stated_amplitude(tmp_path, monkeypatch, capsys):
+    # The same wave judged against twice the amplitude reads 6 dB low; an inverted sine has the same gain.
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    arguments = sine_inputs(tmp_path)
+    arguments[arguments.index("--amplitude") + 1] = "2e-6"
+    assert measure.main(arguments) == 0
+    assert printed(capsys)["gain_db"] == pytest.approx(-20 * math.log10(2), abs=1e-3)
+    assert measure.main(sine_inputs(tmp_path, -1.0)) == 0
+    assert printed(capsys)["gain_db"] == pytest.approx(0, abs=1e-3)
+
+
 def test_sine_command_refuses_a_falling_or_single_level(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     arguments = sine_inputs(tmp_path)
@@ -560,6 +581,14 @@ def test_bandwidth_is_taken_at_3_db_of_the_lowest_frequency():
     assert measure.bandwidth(frequency, shelf) == pytest.approx(1e3 * math.sqrt(2), rel=2e-3)
     with pytest.raises(MeasureError):
         measure.bandwidth(frequency, [0.0] + shelf[1:])
+
+
+def test_bandwidth_refuses_a_response_that_falls_less_than_3_db():
+    frequency = frequencies(1, 1e6)
+    shelf = [abs((1 + 1j * f / 1.4e3) / (1 + 1j * f / 1e3)) for f in frequency]
+    assert 20 * math.log10(shelf[-1]) == pytest.approx(-2.92, abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.bandwidth(frequency, shelf)
 
 
 def test_tian_removes_the_loading_error():
@@ -919,3 +948,50 @@ def test_range_settling_refuses_a_schedule_it_cannot_judge():
         measure.range_settling(time, out, oa, [(event[0], event[1], 0.5e-6, event[3]) for event in SCHEDULE])
     with pytest.raises(MeasureError):
         measure.range_settling(time, out, oa, [*SCHEDULE, (5.95e-3, 10, 0.0, 1)])
+
+
+# CONVERSION
+
+def test_level_command_prints_the_settled_output(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path / "level.txt", level_text(-0.5e-6, 1.02e6))
+    assert measure.main(["level", "--nominal", "1e6"]) == 0
+    figures = printed(capsys)
+    assert figures["in_ua"] == pytest.approx(-0.5, rel=1e-9)
+    assert figures["out_mv"] == pytest.approx(-510, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3, 4), (4, 3, 2, 1, 0)])
+def test_conversion_command_fits_the_levels_in_any_order(tmp_path, monkeypatch, capsys, order):
+    currents = [-10e-6, -5e-6, 0.0, 5e-6, 10e-6]
+    for run, index in enumerate(order):
+        folder = tmp_path / f"run{run}"
+        folder.mkdir()
+        write(folder / "level.txt", level_text(currents[index], 0.98e5))
+        if index == 4:
+            # The +FS end sits 0.2 % FS above the line through the others.
+            table = measure.read_table(folder / "level.txt")
+            means = [table[f"mean{number}"][0] + 0.002 * 0.98e5 * 10e-6 for number in (1, 2, 3)]
+            write(folder / "level.txt", table_text(list(table), [means + table["current"]]))
+    assert measure.main(["conversion", "--full-scale", "10e-6", "--nominal", "1e5", str(tmp_path)]) == 0
+    figures = printed(capsys)
+    slope = 0.98e5 * (1 + 0.002 * 10e-6 ** 2 / sum(amps ** 2 for amps in currents))
+    assert figures["rt_kohm"] == pytest.approx(slope / 1e3, rel=1e-6)
+    assert figures["err_pct_fs"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["dev_pct_fs"] == pytest.approx(0.4 * 0.2 * 0.98e5 / slope, rel=1e-3)
+
+
+def test_conversion_command_refuses_too_few_or_unsettled_levels(tmp_path, monkeypatch, capsys):
+    for index, current in enumerate([-1e-6, 0.0]):
+        folder = tmp_path / f"run{index}"
+        folder.mkdir()
+        write(folder / "level.txt", level_text(current, 1e6))
+    arguments = ["conversion", "--full-scale", "1e-6", "--nominal", "1e6", str(tmp_path)]
+    assert measure.main(arguments) == 1
+    folder = tmp_path / "run2"
+    folder.mkdir()
+    write(folder / "level.txt", table_text(["mean1", "mean2", "mean3", "current"], [(0.5, 0.6, 0.7, 1e-6)]))
+    assert measure.main(arguments) == 1
+    write(folder / "level.txt", level_text(1e-6, 1e6))
+    assert measure.main(arguments) == 0
+    capsys.readouterr()
