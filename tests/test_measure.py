@@ -992,6 +992,8 @@ def test_conversion_command_refuses_too_few_or_unsettled_levels(tmp_path, monkey
     folder.mkdir()
     write(folder / "level.txt", table_text(["mean1", "mean2", "mean3", "current"], [(0.5, 0.6, 0.7, 1e-6)]))
     assert measure.main(arguments) == 1
+    write(folder / "level.txt", "mean1 mean2 current\n0.5 0.6 1e-6\n")
+    assert measure.main(arguments) == 1
     write(folder / "level.txt", level_text(1e-6, 1e6))
     assert measure.main(arguments) == 0
     capsys.readouterr()
