@@ -21,9 +21,14 @@ signoff: layout
 layout:
 	$(PYTHON_EXE) layout/core.py
 
-# Typical conversion in both ranges, printed as the benches measure it
+# Typical conversion in both ranges: five levels a range at tt, each its own short chopped run, two at a time
+LEVELS = -1,-0.5,0,0.5,1
+
 sim:
-	signoff sim $(CONFIG) dcsweep_1u dcsweep_10u --corner tt
+	mkdir -p build
+	signoff sim $(BLOCKS) conversion_1u conversion_10u --corner tt --at level=$(LEVELS) -j 2 --out build/sim
+	$(PYTHON) benches/measure.py conversion --full-scale 1e-6 --nominal 1e6 build/sim/spec/conversion_1u
+	$(PYTHON) benches/measure.py conversion --full-scale 10e-6 --nominal 1e5 build/sim/spec/conversion_10u
 
 # Runs outside CI, recorded in doc/verification.rst: the block benches at the three corners, and each
 # block's shortest bench with the whole circuit's at the crossings

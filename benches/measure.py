@@ -397,7 +397,8 @@ def run_level(arguments):
     path = _directory() / "level.txt"
     table = read_table(path)
     current = column(table, "current", path)[0]
-    output = settled([column(table, f"mean{index}", path)[0] for index in (1, 2, 3)], SETTLED_NOISE * arguments.nominal)
+    output = column(table, "ideal", path)[0] + settled([column(table, f"mean{index}", path)[0] for index in (1, 2, 3)],
+                                                        SETTLED_NOISE * arguments.nominal)
     _say("in_ua", current * 1e6)
     _say("out_mv", output * 1e3)
 
@@ -411,7 +412,8 @@ def run_conversion(arguments):
     for path in paths:
         table = read_table(path)
         means = [column(table, f"mean{index}", path)[0] for index in (1, 2, 3)]
-        levels.append((column(table, "current", path)[0], settled(means, SETTLED_NOISE * arguments.nominal)))
+        output = column(table, "ideal", path)[0] + settled(means, SETTLED_NOISE * arguments.nominal)
+        levels.append((column(table, "current", path)[0], output))
     levels.sort()
     for current, output in levels:
         print(f"* {current * 1e6:+8.3f} uA  {output * 1e3:+9.3f} mV")

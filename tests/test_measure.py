@@ -367,9 +367,11 @@ def offset_inputs(folder, offset_current=1e-9, transimpedance=65.5e3, oa_step=0.
     return ["offset", "--window", "200e-6", "300e-6", "--fall", str(fall)]
 
 
-def level_text(current, transimpedance, start=2e-3):
-    means = exponential_means(transimpedance * current, start, 50e-6)
-    return table_text(["mean1", "mean2", "mean3", "current"], [means + [current]])
+def level_text(current, transimpedance, start=2e-3, nominal=None):
+    # The means are written against the ideal output, as the deck does.
+    ideal = current * (nominal or transimpedance)
+    means = exponential_means(transimpedance * current - ideal, start, 50e-6)
+    return table_text(["mean1", "mean2", "mean3", "current", "ideal"], [means + [current, ideal]])
 
 
 def sine_inputs(folder, gain=1.0, transimpedance=1.2e6, third=0.0, levels=(0.5e-6, -0.5e-6)):
@@ -967,12 +969,12 @@ def test_conversion_command_fits_the_levels_in_any_order(tmp_path, monkeypatch, 
     for run, index in enumerate(order):
         folder = tmp_path / f"run{run}"
         folder.mkdir()
-        write(folder / "level.txt", level_text(currents[index], 0.98e5))
+        write(folder / "level.txt", level_text(currents[index], 0.98e5, nominal=1e5))
         if index == 4:
             # The +FS end sits 0.2 % FS above the line through the others.
             table = measure.read_table(folder / "level.txt")
             means = [table[f"mean{number}"][0] + 0.002 * 0.98e5 * 10e-6 for number in (1, 2, 3)]
-            write(folder / "level.txt", table_text(list(table), [means + table["current"]]))
+            write(folder / "level.txt", table_text(list(table), [means + table["current"] + table["ideal"]]))
     assert measure.main(["conversion", "--full-scale", "10e-6", "--nominal", "1e5", str(tmp_path)]) == 0
     figures = printed(capsys)
     slope = 0.98e5 * (1 + 0.002 * 10e-6 ** 2 / sum(amps ** 2 for amps in currents))
@@ -990,9 +992,9 @@ def test_conversion_command_refuses_too_few_or_unsettled_levels(tmp_path, monkey
     assert measure.main(arguments) == 1
     folder = tmp_path / "run2"
     folder.mkdir()
-    write(folder / "level.txt", table_text(["mean1", "mean2", "mean3", "current"], [(0.5, 0.6, 0.7, 1e-6)]))
+    write(folder / "level.txt", table_text(["mean1", "mean2", "mean3", "current", "ideal"], [(0.5, 0.6, 0.7, 1e-6, 1.0)]))
     assert measure.main(arguments) == 1
-    write(folder / "level.txt", "mean1 mean2 current\n0.5 0.6 1e-6\n")
+    write(folder / "level.txt", "mean1 mean2 current ideal\n0.5 0.6 1e-6 1.0\n")
     assert measure.main(arguments) == 1
     write(folder / "level.txt", level_text(1e-6, 1e6))
     assert measure.main(arguments) == 0
