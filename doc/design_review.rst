@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before and during the first build, each time by reading the specification
 and the plan and working concrete cases through them. The table keeps every finding, what we did about
 it and what shows it here. R1 to R8 are from the first review; S1 to S3 are from the second, which came
-with the first whole circuit. P1 to P3 give the reasons for the limits of the project rows that hold R2,
+with the first whole circuit. T1 to T9 and P1 to P3 are from a review of that circuit with runs at every
+corner. P1 to P3 give the reasons for the limits of the project rows that hold R2,
 S2 and R7. Runs are named as in the Verification document.
 
 .. list-table::
@@ -118,3 +119,59 @@ S2 and R7. Runs are named as in the Verification document.
      - The excursion of oa beyond its levels before and after a RANGE edge, on one-period means, is held
        to 20 mV, inside the ripple allowance of the oa range in P1. A short of R7 moves oa by hundreds of mV.
      - rangestep_glitch (project row, +FS/2, zero and -FS/2 at every corner)
+   * - T1
+     - The return ratio at the OTA gate was negative at DC at tt and ff. The floating NMOS of the output
+       stage had 2.1 to 2.6 V across it and sent impact-ionisation current to the substrate, which gave
+       gp and gn a negative conductance of -5 to -59 nS, so the OTA alone was bistable.
+     - serious
+     - A diode-connected device in series with each floating device of the output stage, and the same in
+       the replica, brings their Vds under about 1.6 V. The loop bench prints the DC return ratio and
+       refuses a negative one, and the class_ab_swing and ota_loop benches print the sign of the gain.
+     - stability (every corner, CI); ota_follower in the core configuration
+   * - T2
+     - Runs stopped with every node NaN when the output saturated or slewed: the repeated piecewise-linear
+       clock returned a wrong value at some repeat instants, Newton diverged on long steps, and ngspice
+       restarted the cut step from the diverged iterate.
+     - serious
+     - The clock is built from pulse sources and chopped transients limit the step to 0.1 us. The tail
+       went from 16 to 10 uA under 12 uA sinks, so a fully steered pair no longer lifts a folding branch.
+     - sine_10u, overload and powerup (project rows, every corner)
+   * - T5
+     - The offset's three-window extrapolation returned the last mean when the means grew, oscillated or
+       decayed too slowly, and a near-linear drift could extrapolate to 1e10.
+     - serious
+     - It raises when the steps do not shrink by a ratio well under one, or alternate, and bounds its
+       correction. Each case has a test.
+     - tests/test_measure.py
+   * - T6
+     - The sine, start-up and bandwidth measurements had no tests, the edge and pair measurements
+       accepted a run without edges, and the range-step bench wrote absolute OUT while its measurement
+       took OUT less VCM and judged settling against each segment's own end.
+     - moderate
+     - Tests that catch a factor of 2, a swapped sign, a moved threshold and the worst of two values in
+       both orders. The range-step measurement takes OUT less VCM and judges against the extrapolated final
+       value, with a one-sided schedule tested.
+     - tests/test_measure.py
+   * - T7
+     - The top level held ideal sources (the loop bench's probes) between the chopper and the OTA, and a
+       9.6 pF decoupling capacitor larger than the kit's largest cmim cell.
+     - minor
+     - The loop and noise benches build their own top level with the probes (benches/probed.spice), and a
+       test checks that its instances equal the top level's but for the probes. The capacitor is two 4.8 pF
+       cells.
+     - tests/test_probed.py
+   * - T8
+     - Block-bench figures cited in the documents came from decks that hard-coded the typical corner and the
+       kit's path, and the crossings were said to have run with them, which those decks could not do.
+     - moderate
+     - The block benches run through signoff sim from benches/block/blocks.toml at any corner, by make blocks
+       and make crossings, and each figure names its run.
+     - Runs outside CI in the Verification document
+   * - T9
+     - The ports table allowed any clock gap of 100 ns or more, though a 1 us gap moved the 10 uA offset to
+       0.83 nA at ff, and it gave no VCM tolerance and no electrode range, while users' electrodes reach
+       microfarads, against which the loop's input looks inductive.
+     - serious
+     - The ports table states the largest gap, the VCM tolerance and the electrode range, each shown at its
+       ends by a run, and what a microfarad electrode does to settling in each range.
+     - offset_gap_10u (project row); the points and electrode runs in the Verification document

@@ -132,3 +132,15 @@ Benches
 - **The voltage-injection loop gain read about 8 deg high,** because the OTA gate (2 pF) loads the 4 kOhm
   chopper switch at the crossover. The loop bench also injects a current at the same point and combines
   the two ratios.
+
+Operating conditions
+--------------------
+
+- **Phase margin of 22 to 31 deg with a 100 Ohm electrode.** The loop's input looks inductive (R_f over
+  the unity-gain frequency), and with little Rs a double-layer capacitance of 10 nF to 1 uF leaves two
+  integrators near the crossover (electrode bench at ss, run E1). The electrode range is stated as Rs of
+  at least 1 kOhm, which keeps 69.9 deg or more up to 10 uF, and a low-resistance electrode needs a series
+  resistor.
+- **No operating point at VCM 1.30 V** at ss and 3.0 V in the operating-point bench, where the output
+  stage cannot reach +FS. The VCM tolerance is stated as 1.45 to 1.55 V, and the run at 1.35 V shows the
+  miss as an end error instead.
