@@ -42,12 +42,13 @@ with the first whole circuit. Runs are named as in the Verification document.
      - moderate
      - Pair and sinks are sized for 0.77 mV 3 sigma by the kit's matching figures. The oa range
        includes 20 mV of ripple. The offset benches run with the cell.
-     - ripple_mvpp and oa_step_mv in the offset benches; dcsweep at ss. The pre-chop offset measured
-       with the chopped load included is 1.45 mV 3 sigma (block bench ota_offset, tt), which is open.
+     - ripple_mvpp and oa_step_mv in the offset benches; dcsweep at ss. The pre-chop offset with the chopped
+       load included was 1.45 mV 3 sigma at tt on the mismatch version of the ota_offset block bench
+       (commit bf6de9e), which is open. ``make blocks`` on commit fe436ab runs that bench without mismatch.
    * - R5
      - The low-pass gave 24 dB at 100 kHz at ff, against 30 dB.
      - moderate
-     - Two sections of 100 kOhm into 161 pF and 350 kOhm into 40 pF, 30.7 dB at ff on the block bench lowpass_ac.
+     - Two sections of 100 kOhm into 161 pF and 350 kOhm into 40 pF, 30.7 dB at ff on the block bench lowpass_ac (``make blocks`` on commit fe436ab).
      - ac_1u at ss; ripple_1u and ripple_10u at ff
    * - R6
      - A static 2 pF is no ADC. A sampler reset between acquisitions shares charge with the last filter
@@ -76,7 +77,8 @@ with the first whole circuit. Runs are named as in the Verification document.
      - serious
      - The acquisition is specified and benched at 200 us, which 4 kS/s allows. The sampler is reset to
        VDD and VSS on alternate levels, so an error shows as a zigzag that no fit removes. The first
-       capacitor of the low-pass is 161 pF, which holds the error to 0.038 % FS at ss on the block bench lowpass_adc.
+       capacitor of the low-pass is 161 pF, which holds the error to 0.038 % FS at ss on the block bench lowpass_adc
+       (``make blocks`` on commit fe436ab).
      - sampler_1u and sampler_10u (project rows, every corner); lowpass_adc block bench
    * - S2
      - If every demodulator switch conducts during the gap, the NMOS cascode sources are tied and their

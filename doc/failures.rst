@@ -59,7 +59,7 @@ Feedback and low-pass
   7.8 pA.
 - **No release margin** on a RANGE edge: a strong PMOS in the enable gate let the new switch start to
   close as its shunt released. The gate was re-skewed to trip near 1 V, and the handover pull-up was
-  weakened to keep 3.3 ns of handover margin at ff.
+  weakened to keep 3.3 ns of handover margin at ff (feedback_range, ``make blocks`` on commit fe436ab).
 - **Low-pass too small for the sampler.** Two rhigh sections with a 40 pF last capacitor could not
   recover from the 2 pF kick to 0.05 % FS within 200 us at ss. The first capacitor went to 161 pF, which
   keeps most of the kick in the fast mode.
@@ -127,3 +127,6 @@ Benches
 - **The voltage-injection loop gain read about 8 deg high,** because the OTA gate (2 pF) loads the 4 kOhm
   chopper switch at the crossover. The loop bench also injects a current at the same point and combines
   the two ratios.
+- **make blocks stopped before any run** because signoff refuses a deck that never uses the corner's
+  supply, and the low-pass noise deck has none (rhigh and cap_cmim only). The bench now has a printed
+  row (stretch, no limit) in benches/block/blocks.toml whose reason states that the low-pass has no supply.
