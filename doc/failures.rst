@@ -132,3 +132,14 @@ Benches
 - **The voltage-injection loop gain read about 8 deg high,** because the OTA gate (2 pF) loads the 4 kOhm
   chopper switch at the crossover. The loop bench also injects a current at the same point and combines
   the two ratios.
+- **Slow whole-circuit power-up stopped** with 'timestep too small' at the bias core's node n1 while VDD
+  passed 0.6 to 1.2 V of the 1 ms ramp (226 us at tt, 410 us at ss, 205 us at ff, ``signoff sim
+  signoff/tia.toml powerup`` at each corner). The 10 us ramp ran through once a pulse train put a
+  breakpoint every 20 ns through the ramp. The slow ramp is open. A 0.02 us limit over it is the likely fix,
+  at about five times the CPU time of that run.
+- **The power-up deck read no held samples,** because the run length was a vector of the operating-point
+  plot and was not visible once the transient's plot was current. It is now a control variable. The
+  corrected deck has not been run yet.
+- **Overload over its CPU allowance.** With holds of 100 us and three ADC periods after each release, the
+  bench takes 775 to 819 CPU seconds a corner (149 s per simulated millisecond on the extracted core),
+  40 CPU minutes over the three corners against 20. It is open.
