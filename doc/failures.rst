@@ -133,7 +133,7 @@ Benches
   chopper switch at the crossover. The loop bench also injects a current at the same point and combines
   the two ratios.
 - **Slow whole-circuit power-up stopped** with 'timestep too small' at the bias core's node n1 while VDD
-  passed 0.6 to 1.2 V of the 1 ms ramp (226 us at tt, 410 us at ss, 205 us at ff, ``signoff sim
+  passed 0.74 to 1.23 V of the 1 ms ramp (226 us at tt, 410 us at ss, 205 us at ff, ``signoff sim
   signoff/tia.toml powerup`` at each corner). The 10 us ramp ran through once a pulse train put a
   breakpoint every 20 ns through the ramp. The slow ramp is open. A 0.02 us limit over it is the likely fix,
   at about five times the CPU time of that run.
