@@ -127,3 +127,10 @@ Benches
 - **The voltage-injection loop gain read about 8 deg high,** because the OTA gate (2 pF) loads the 4 kOhm
   chopper switch at the crossover. The loop bench also injects a current at the same point and combines
   the two ratios.
+- **Conversion level refused at +1 uA** in the first per-level run of ``make sim``. echo wrote the window
+  means with six digits (1.00004, 1.00004, 1.00003 V), so the first step read zero. The deck now writes
+  the means less the ideal output.
+- **CI far over its CPU budget,** about 640 CPU minutes against 200. The chopped circuit takes
+  about 400 time points a chopping period, three quarters of them at the clock edges, and the extracted
+  chopper and OTA made each point 1.75 times as costly. No fix yet. Looser tolerances and a 0.2 us step
+  limit save up to 40 % on the offset bench but are not yet shown to run through every sample.

@@ -90,15 +90,22 @@ model rows (no model yet).
 
 Two commands, from a clone:
 
-    make sim     # the typical conversion in both ranges: 21-level staircases at tt, printed
+    make sim     # the typical conversion in both ranges at tt, in about 3 minutes on 2 cores
     make test    # the measurement tests, then signoff run signoff/tia.toml, whole
+
+`make sim` runs each range at five levels (-FS, -FS/2, zero, +FS/2 and +FS) on the schematic netlists,
+each level a chopped run of 300 us from its own operating point. For each range it prints the settled
+output at every level, then the transimpedance (rt_kohm), the worst error against the nominal line
+(err_pct_fs) and the deviation from the best-fit line (dev_pct_fs), both in % of full scale. The 21-level
+staircases with the ADC are left to `signoff run`.
 
 Both need the sign-off tool `signoff` (see `signoff help`), ngspice 45 and the IHP SG13G2 kit under
 `PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list of open items in signoff/pending, which `make test`
-prints first. CI runs `.ci/run`, which installs what it needs and calls `make test`. The whole run takes
-about an hour on 8 cores (56 minutes of signoff in run V4, 378 CPU minutes), well over the 30 minutes
-aimed at, mostly in the 180 offset runs and the staircases.
+prints first. CI runs `.ci/run`, which installs what it needs and calls `make test`. The whole run took
+about an hour on 8 cores in run V4 (56 minutes of signoff, 378 CPU minutes), mostly in the 180 offset runs
+and the staircases. On the extracted core it needs about 640 CPU minutes, against a budget of 200
+(Verification, CI cost).
 
 ## Layout of the repository
 
