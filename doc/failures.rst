@@ -158,3 +158,10 @@ Operating conditions
 - **No operating point at VCM 1.30 V** at ss and 3.0 V in the operating-point bench, where the output
   stage cannot reach +FS. The VCM tolerance is stated as 1.45 to 1.55 V, and the run at 1.35 V shows the
   miss as an end error instead.
+- **Conversion level refused at +1 uA** in the first per-level run of ``make sim``. echo wrote the window
+  means with six digits (1.00004, 1.00004, 1.00003 V), so the first step read zero. The deck now writes
+  the means less the ideal output.
+- **CI far over its CPU budget,** about 640 CPU minutes against 200. The chopped circuit takes
+  about 400 time points a chopping period, three quarters of them at the clock edges, and the extracted
+  chopper and OTA made each point 1.75 times as costly. No fix yet. Looser tolerances and a 0.2 us step
+  limit save up to 40 % on the offset bench but are not yet shown to run through every sample.
