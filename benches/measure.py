@@ -664,14 +664,22 @@ def run_rangestep(arguments):
     _say("glitch_mv", glitch * 1e3)
 
 
+def _held_samples(folder, case):
+    """Held samples of one case and the 0.1 % FS band from its operating points."""
+    path = folder / f"held_{case}.txt"
+    band, transimpedance = held_band(folder / f"point_{case}.txt")
+    table = read_table(path)
+    return column(table, "time", path), column(table, "held", path), band, transimpedance
+
+
 def run_overload(arguments):
     folder, worst = _directory(), 0.0
     for case in arguments.cases:
-        held_path, events_path = folder / f"held_{case}.txt", folder / f"events_{case}.txt"
-        band, transimpedance = held_band(folder / f"point_{case}.txt")
-        held, events = read_table(held_path), read_table(events_path)
+        time, held, band, transimpedance = _held_samples(folder, case)
+        events_path = folder / f"events_{case}.txt"
+        events = read_table(events_path)
         rows = list(zip(column(events, "time", events_path), column(events, "current", events_path)))
-        found = overload_recovery(column(held, "time", held_path), column(held, "held", held_path), rows, band)
+        found = overload_recovery(time, held, rows, band)
         for release, current, recovery in found:
             print(f"* {case}: release from {current * 1e6:+.3g} uA at {release * 1e6:.1f} us, recovered after "
                   f"{recovery * 1e6:.1f} us (band {band * 1e3:.3f} mV, {transimpedance / 1e3:.4g} kOhm)")
@@ -685,11 +693,10 @@ def run_overload(arguments):
 def run_powerup(arguments):
     folder, worst = _directory(), 0.0
     for case in arguments.cases:
-        held_path, ready_path = folder / f"held_{case}.txt", folder / f"ready_{case}.txt"
-        band, _ = held_band(folder / f"point_{case}.txt")
-        held = read_table(held_path)
+        time, held, band, _ = _held_samples(folder, case)
+        ready_path = folder / f"ready_{case}.txt"
         ready = column(read_table(ready_path), "time", ready_path)[0]
-        settle = powerup_settling(column(held, "time", held_path), column(held, "held", held_path), ready, band)
+        settle = powerup_settling(time, held, ready, band)
         print(f"* {case} ramp: VDD at 90 % at {ready * 1e6:.2f} us, settled after {settle * 1e6:.1f} us "
               f"(band {band * 1e3:.3f} mV)")
         if math.isnan(settle):
