@@ -57,7 +57,10 @@ wrdata noise_shunt.txt density
 alter @ishunt[acmag] = 0
 
 * series cell
+* Plain Newton goes first here. Straight to gmin stepping, the operating point with the cell behind
+* 1 GOhm was not found at ss.
 alter @r.xsensor.rlink[resistance] = 1e9
+option noopiter=0
 alter @iseries[acmag] = 1
 ac dec 10 0.01 1meg
 let magnitude = mag(v(out))

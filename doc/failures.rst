@@ -140,6 +140,16 @@ Benches
   signoff/tia.toml powerup`` at each corner). The 10 us ramp ran through once a pulse train put a
   breakpoint every 20 ns through the ramp. The slow ramp is open. A 0.02 us limit over it is the likely fix,
   at about five times the CPU time of that run.
+- **An offset run stopped at the first clock edge** (offset_1u at ff, mismatch sample 3, 'timestep too
+  small' at 10.02 us in CI). ngspice names the bias node n1 because it is the first node of the netlist,
+  and it names it whenever the whole solution has gone bad. Small option changes (method, reltol, rshunt)
+  let this sample through, so the failure is marginal. A 1 pF cmim capacitor on each mirror gate line of
+  the bias (n1 to VSS, pg to VDD) also lets it through at the design's own options (build/ff_s3b), and
+  it keeps clock kick off the mirror gates, so it stays. Bias start-up moved from 1.51 to 2.05 us (fast
+  ramp) and from 11.4 to 12.1 us (held core) at ss (build/bias_caps).
+- **No operating point for the series cell in the noise bench at ss.** Straight to gmin stepping (the
+  shared noopiter), the solve with the cell behind 1 GOhm hit a singular matrix and failed. That case
+  now lets plain Newton go first, and the bench reads 6.62 pA rms at ss (build/noise_ss3).
 - **The power-up deck read no held samples,** because the run length was a vector of the operating-point
   plot and was not visible once the transient's plot was current. It is now a control variable. The
   corrected deck has not been run yet.
