@@ -11,10 +11,11 @@ wimsense-tia: whole-circuit power-up at zero input with VDD ramps of 10 us and 1
 .include transient.inc
 
 * TIMING
-* The 1 uA range has the slowest filter and feedback poles. Each run lasts until three held samples
-* after VDD reaches 90 %, the last two of which give the settled value.
+* The 1 uA range has the slowest filter and feedback poles. The slow run lasts until three held samples
+* after VDD reaches 90 %, the last two of which give the settled value. After the fast ramp OUT starts
+* at a rail and takes about as long as an overload to come back, so that run has five samples.
 .param tsamp = 255u
-.param tfast = {3 * tsamp + 5u}
+.param tfast = {5 * tsamp + 5u}
 .param tslow = {7 * tsamp + 5u}
 .csparam tsamp = {tsamp}
 .csparam tfast = {tfast}
@@ -27,8 +28,8 @@ wimsense-tia: whole-circuit power-up at zero input with VDD ramps of 10 us and 1
 * small'. The 1 ms ramp moves VDD by 0.3 mV in a 0.1 us step and gets a single pulse.
 
 * CIRCUIT
-* The host's clock, VCM, RANGE and ADC are up before VDD. The ADC's transmission gate has its wells on
-* the host's supply, not on the circuit's.
+* VCM, RANGE and the ADC are up before VDD. The ADC's transmission gate has its wells on the host's
+* supply, not on the circuit's.
 xdut vdd 0 we vcm ph1 ph2 range out tia
 xsupply vdd 0 rig_supply tramp={tramp}
 vpace pace 0 pulse(0 1 0 {tpace} {tpace} {tpace} {3 * tpace} {npace})
@@ -36,7 +37,15 @@ rpace pace 0 1k
 vhost host 0 {vdd}
 xvcm vcm 0 rig_vcm
 xvel vel 0 rig_vel
-xclock ph1 ph2 0 rig_clock
+
+* HOST CLOCK
+* The host holds PH1 high and PH2 low until VDD has passed 90 %, then starts chopping 1 us into the next
+* phase 1, where the running clock has the same levels. With the clock running from the start, every
+* 1 ms ramp stopped ('timestep too small') at an edge with VDD between 0.5 and 1.2 V.
+.param tclock = {(floor(0.9 * tramp / 10u) + 1) * 10u + 1u}
+xclock ph1_host ph2_host 0 rig_clock
+bph1 ph1 0 v = time < {tclock} ? {vdd} : v(ph1_host)
+bph2 ph2 0 v = time < {tclock} ? 0 : v(ph2_host)
 xrange range 0 rig_range rng={rng}
 xsensor we node vel rig_sensor series=0
 xadc out held host 0 rig_adc tstart=49u tsamp={tsamp} tacq=200u pre=1 tpre={tsamp}

@@ -150,6 +150,15 @@ Benches
 - **No operating point for the series cell in the noise bench at ss.** Straight to gmin stepping (the
   shared noopiter), the solve with the cell behind 1 GOhm hit a singular matrix and failed. That case
   now lets plain Newton go first, and the bench reads 6.62 pA rms at ss (build/noise_ss3).
+- **Slow power-up stopped at a clock edge at low VDD.** With the host's clock running through the 1 ms
+  ramp, every corner stopped at an edge while VDD was between 0.5 and 1.2 V, with the OTA's latch
+  changing state (build/pu_ff, pu_ss, also on the schematic core in build/pu_ff_sch). A 0.02 us step
+  limit, a clock that follows VDD, trapezoidal integration, rshunt and self-heating off in the bias all
+  still stopped. With the clock standing in phase 1 the same ramp ran through. The host now holds PH1
+  high and PH2 low until VDD has passed 90 %, which the ports table states, and the ff run settles in
+  498 us (build/pu2_ff). The stop itself is ngspice's: the whole solution turns NaN (ngdebug shows every
+  node NaN), and a compiled model restarts from that iterate. In two stopped runs, ideal resistors in
+  place of the rhigh and rppd devices (r3_cmc) let the run through; the source was not isolated further.
 - **The power-up deck read no held samples,** because the run length was a vector of the operating-point
   plot and was not visible once the transient's plot was current. It is now a control variable. The
   corrected deck has not been run yet.

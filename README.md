@@ -47,6 +47,7 @@ samples. The chopping ripple then cancels in each pair.
 | Temperature | -20 to 85 C | every row, at its corners |
 | VCM | 1.45 to 1.55 V | +-FS held in both ranges at ss and 3.0 V, at both ends (run P1) |
 | Clock gap between PH1 and PH2 | 100 ns to 1 us | offset_gap_10u, the 10 uA offset with a 1 us gap at ff (CI) |
+| Clock at power-up | PH1 high and PH2 low until VDD has passed 90 %, then chopping | powerup, both ramps at every corner (CI) |
 | ADC | 2 pF, 200 us acquisition, n + 1/2 chopping periods, pairs averaged | sampler and pair rows (CI) |
 | Electrode | Rs at least 1 kOhm, Cdl up to 10 uF | loop margin and settling at ss at both ends of Cdl (run E1) |
 
