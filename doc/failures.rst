@@ -65,6 +65,18 @@ Feedback and low-pass
 - **No release margin** on a RANGE edge: a strong PMOS in the enable gate let the new switch start to
   close as its shunt released. The gate was re-skewed to trip near 1 V, and the handover pull-up was
   weakened to keep 3.3 ns of handover margin at ff (feedback_range, ``make blocks`` on commit fe436ab).
+- **Undershoot of 23 mV on oa after a change to the 100 kOhm range** (rangestep_glitch 23.1 mV against
+  20 mV, ``signoff sim signoff/tia.toml rangestep --corner tt``, build/glitch_base_tt). Only the two edges
+  into the 10 uA range at +-FS/2 missed (22.9 and 23.1 mV), and at zero input both edges stayed under
+  0.5 mV, so neither switch charge nor the handover order is the cause. oa went 30 mV past its new level
+  about 15 us after those edges. A change at a non-zero output acts on the loop like a current step of
+  4.5 uA, and with 47 pF the R_f C_f zero of the 100 kOhm range (34 kHz) sits at the loop's crossover with
+  the electrode's 1 nF, so the loop rings. Two attempts added 15.7 pF across the 100 kOhm resistor only.
+  On sense, the cells loaded the 1 MOhm sense switch and the series-cell margin fell from 72.2 to
+  50.7 deg at tt. On top_low, with their plate switched between VCM and WE, the row read 5.24, 0.73 and
+  11.12 mV at tt, ss and ff (build/glitch_fix_tt, _ss and _ff), but the WE spike of the range change grew
+  (47.0 to 57.6 mV at tt in feedback_range), and the feedback would no longer be the single 47 pF across
+  the selected resistor that the specification describes. Neither was taken, and the row stays open.
 - **Low-pass too small for the sampler.** Two rhigh sections with a 40 pF last capacitor could not
   recover from the 2 pF kick to 0.05 % FS within 200 us at ss. The first capacitor went to 161 pF, which
   keeps most of the kick in the fast mode.
