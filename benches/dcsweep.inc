@@ -6,10 +6,17 @@
 .include transient.inc
 
 * TIMING
-* Each level lasts two ADC periods of 25.5 chopping periods. The held sample at the end of each level is read.
+* Each of the 21 levels, -FS to +FS in steps of FS/10, is a run of its own from the operating point at its
+* input current, so no step has to settle. The ADC's capacitor is reset for 10 us before the acquisition,
+* which starts 49 us into the run and lasts 200 us, and the held sample is read 3 us after it ends.
+.param tstart = 49u
 .param tsamp = 255u
-.param tstep = {2 * tsamp}
-.csparam tstep = {tstep}
+.param tread = {tstart + 203u}
+.csparam tread = {tread}
+.csparam tstop = {tread + 2u}
+.csparam fs = {fs}
+.csparam tsamp = {tsamp}
+.csparam supply = {vdd}
 
 * CIRCUIT
 xdut vdd 0 we vcm ph1 ph2 range out tia
@@ -19,47 +26,35 @@ xvel vel 0 rig_vel
 xclock ph1 ph2 0 rig_clock
 xrange range 0 rig_range rng={rng}
 xsensor we node vel rig_sensor series=0
-xadc out held vdd 0 rig_adc tstart=49u tsamp={tsamp} tacq=200u pre=1 tpre={tstep}
+xadc out held vdd 0 rig_adc tstart={tstart} tsamp={tsamp} tacq=200u pre=1 tpre={tsamp}
 .include nodeset.inc
-
-* STIMULUS
-* -FS from the operating point, then 20 equal steps to +FS with 1 us ramps.
 vstim stim vel 0
-istim we stim pwl(0 {-fs}
-+ {1*tstep} {-1.0*fs} {1*tstep+1u} {-0.9*fs}
-+ {2*tstep} {-0.9*fs} {2*tstep+1u} {-0.8*fs}
-+ {3*tstep} {-0.8*fs} {3*tstep+1u} {-0.7*fs}
-+ {4*tstep} {-0.7*fs} {4*tstep+1u} {-0.6*fs}
-+ {5*tstep} {-0.6*fs} {5*tstep+1u} {-0.5*fs}
-+ {6*tstep} {-0.5*fs} {6*tstep+1u} {-0.4*fs}
-+ {7*tstep} {-0.4*fs} {7*tstep+1u} {-0.3*fs}
-+ {8*tstep} {-0.3*fs} {8*tstep+1u} {-0.2*fs}
-+ {9*tstep} {-0.2*fs} {9*tstep+1u} {-0.1*fs}
-+ {10*tstep} {-0.1*fs} {10*tstep+1u} {0.0*fs}
-+ {11*tstep} {0.0*fs} {11*tstep+1u} {0.1*fs}
-+ {12*tstep} {0.1*fs} {12*tstep+1u} {0.2*fs}
-+ {13*tstep} {0.2*fs} {13*tstep+1u} {0.3*fs}
-+ {14*tstep} {0.3*fs} {14*tstep+1u} {0.4*fs}
-+ {15*tstep} {0.4*fs} {15*tstep+1u} {0.5*fs}
-+ {16*tstep} {0.5*fs} {16*tstep+1u} {0.6*fs}
-+ {17*tstep} {0.6*fs} {17*tstep+1u} {0.7*fs}
-+ {18*tstep} {0.7*fs} {18*tstep+1u} {0.8*fs}
-+ {19*tstep} {0.8*fs} {19*tstep+1u} {0.9*fs}
-+ {20*tstep} {0.9*fs} {20*tstep+1u} {1.0*fs})
+istim we stim dc 0
 
+* LEVELS
+* The reset goes to VDD before the even levels and to VSS before the odd ones. The reset source is switched
+* by alter, because alterparam would need a reset, which reads the kit's models again.
 .control
 save v(held) v(vcm) i(vstim)
-let stop = 21 * tstep
-tran 0.5u $&stop 0 0.1u
+let reset_time = tread + tsamp
 echo "current output" > samples.txt
-let level = 0
-while level < 21
-  let at = (level + 1) * tstep - 3e-6
-  meas tran sample find v(held) at=$&at
-  meas tran reference find v(vcm) at=$&at
-  meas tran amps find i(vstim) at=$&at
+set reset_high = 1
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let amps = ($index / 10 - 1) * fs
+  alter @istim[dc] = $&amps
+  if $reset_high = 1
+    alter @v.xadc.vlevel[pulse] = [ $&supply 0 $&reset_time 1e-9 1e-9 1e-3 2e-3 ]
+    set reset_high = 0
+  else
+    alter @v.xadc.vlevel[pulse] = [ 0 $&supply $&reset_time 1e-9 1e-9 1e-3 2e-3 ]
+    set reset_high = 1
+  end
+  tran 0.5u $&tstop 0 0.1u
+  meas tran sample find v(held) at=$&tread
+  meas tran reference find v(vcm) at=$&tread
+  meas tran current find i(vstim) at=$&tread
   let output = sample - reference
-  echo "$&amps $&output" >> samples.txt
-  let level = level + 1
+  echo "$&current $&output" >> samples.txt
+  destroy all
 end
 .endc

@@ -146,6 +146,17 @@ Benches
 - **Overload over its CPU allowance.** With holds of 100 us and three ADC periods after each release, the
   bench takes 775 to 819 CPU seconds a corner (149 s per simulated millisecond on the extracted core),
   40 CPU minutes over the three corners against 20. It is open.
+- **Offset refused with one pulse source per clock phase.** A clock of one 10 ns pulse per phase, with a
+  breakpoint at each end of a ramp only, took 12 % fewer time points and 7 % less CPU time in offset_10u at
+  tt (build/pulse_offset_10u), but the three window means went 16.39, 15.92 and 16.07 uV, a ring of 4.7 pA
+  at the input, and the measurement refused the run as unsettled. With the looser tolerances as well they
+  drifted apart by a ratio of 1.4. The step through each ramp sets the charge that the switches inject, so
+  the clock keeps its five pulse sources a phase.
+- **A clock without breakpoints was stepped over.** A behavioural clock shaped by tanh (3.6 ns) has no
+  breakpoints, and in a deck with the clock alone into 2 pF and the 0.1 us step limit the solver stepped
+  across the edges. Against the same deck with a 1 ns limit, the edges crossed half swing up to 29 ns late
+  and a 10 to 90 % fall took 57 ns instead of 8 ns. Such a clock would need a short step limit through
+  every edge, so it was not taken further.
 
 Operating conditions
 --------------------
