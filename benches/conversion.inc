@@ -25,7 +25,7 @@ istim we stim dc {level * fs}
 
 .control
 save v(out) v(vcm) i(vstim)
-tran 0.5u 300u 0 0.2u
+tran 0.5u 300u 0 0.1u
 let output = v(out) - v(vcm) - ideal
 meas tran mean1 avg output from=150u to=200u
 meas tran mean2 avg output from=200u to=250u

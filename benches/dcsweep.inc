@@ -49,7 +49,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     alter @v.xadc.vlevel[pulse] = [ 0 $&supply $&reset_time 1e-9 1e-9 1e-3 2e-3 ]
     set reset_high = 1
   end
-  tran 0.5u $&tstop 0 0.2u
+  tran 0.5u $&tstop 0 0.1u
   meas tran sample find v(held) at=$&tread
   meas tran reference find v(vcm) at=$&tread
   meas tran current find i(vstim) at=$&tread

@@ -19,7 +19,7 @@ xadc out held vdd 0 rig_adc tstart=1
 * The supply current is averaged over ten whole chopping periods after 50 us.
 .control
 save i(v.xsupply.vsource)
-tran 0.5u 150u 0 0.2u
+tran 0.5u 150u 0 0.1u
 meas tran supply avg i(v.xsupply.vsource) from=50u to=150u
 let idd_ua = -supply * 1e6
 print idd_ua

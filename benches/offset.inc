@@ -24,7 +24,7 @@ istim we stim dc 0
 
 .control
 save v(out) v(vcm) v(xdut.oa) i(vstim)
-tran 0.5u 300u 0 0.2u
+tran 0.5u 300u 0 0.1u
 let output = v(out) - v(vcm)
 meas tran zero1 avg output from=150u to=200u
 meas tran zero2 avg output from=200u to=250u

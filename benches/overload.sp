@@ -67,7 +67,7 @@ foreach range 1 0
   echo "full_scale half zero" > point_r{$range}.txt
   echo "$&fs $half_point $zero_point" >> point_r{$range}.txt
 
-  tran 0.5u $&tstop 0 0.2u
+  tran 0.5u $&tstop 0 0.1u
   echo "time held" > held_r{$range}.txt
   let at = 49e-6 + 200e-6 + 3e-6
   while at < tstop

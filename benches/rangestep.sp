@@ -54,7 +54,7 @@ rrange range_source range 1k
 
 .control
 save v(out) v(vcm) v(xdut.oa)
-tran 0.5u $&tend 0 0.2u
+tran 0.5u $&tend 0 0.1u
 let out = v(out) - v(vcm)
 let oa = v(xdut.oa)
 set wr_singlescale

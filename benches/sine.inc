@@ -35,7 +35,7 @@ isine we stim sin(0 {fs} 1k {tsine} 0 -30)
 .control
 save v(held) v(out) v(vcm) i(vstim)
 let stop = tsine + 3e-3
-tran 0.5u $&stop 0 0.2u
+tran 0.5u $&stop 0 0.1u
 echo "current output" > levels.txt
 let level = 1
 while level < 3
