@@ -7,8 +7,8 @@
 
 * TIMING
 * Each of the 21 levels, -FS to +FS in steps of FS/10, is a run of its own from the operating point at its
-* input current, so no step has to settle. The ADC's capacitor is reset for 10 us before the acquisition,
-* which starts 49 us into the run and lasts 200 us, and the held sample is read 3 us after it ends.
+* input current, so no step has to settle. The ADC's capacitor is held at its reset level until the
+* acquisition, which starts 49 us into the run and lasts 200 us, and the held sample is read 3 us after it.
 .param tstart = 49u
 .param tsamp = 255u
 .param tread = {tstart + 203u}

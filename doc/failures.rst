@@ -157,6 +157,11 @@ Benches
   across the edges. Against the same deck with a 1 ns limit, the edges crossed half swing up to 29 ns late
   and a 10 to 90 % fall took 57 ns instead of 8 ns. Such a clock would need a short step limit through
   every edge, so it was not taken further.
+- **Stops at the bias with looser tolerances.** With reltol = 3e-4, abstol = 1 nA and a 0.2 us step limit,
+  two runs stopped with 'timestep too small' at node n1 of the bias, each just after a PH1 rise: sample
+  12 of offset_1u at ff at 10.017 us (build/new_offset_1u_ff30, the other 29 samples ran through) and
+  sine_10u at ss at 2.72002 ms (build/new_sine_10u_ss). The benches went back to reltol = 1e-4,
+  abstol = 100 pA and the 0.1 us limit. The stop at n1 on a clock edge is not found yet.
 
 Operating conditions
 --------------------
@@ -173,6 +178,7 @@ Operating conditions
   means with six digits (1.00004, 1.00004, 1.00003 V), so the first step read zero. The deck now writes
   the means less the ideal output.
 - **CI far over its CPU budget,** about 640 CPU minutes against 200. The chopped circuit takes
-  about 400 time points a chopping period, three quarters of them at the clock edges, and the extracted
-  chopper and OTA made each point 1.75 times as costly. No fix yet. Looser tolerances and a 0.2 us step
-  limit save up to 40 % on the offset bench but are not yet shown to run through every sample.
+  about 400 time points a chopping period, most of them at the clock edges, and the extracted chopper and
+  OTA made each point 1.75 times as costly. The staircases now run each level from its own operating
+  point, which takes out the settling of every step. The looser tolerances saved a third of the CPU time
+  but stopped two runs (Benches above), so they were not kept. The budget is still not met.

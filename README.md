@@ -136,7 +136,7 @@ Both need the sign-off tool `signoff` (see `signoff help`), ngspice 45 and the I
 means that everything that failed is on the list of open items in signoff/pending, which `make test`
 prints first. CI runs `.ci/run`, which installs what it needs and calls `make test`. The whole run took
 about an hour on 8 cores in run V4 (56 minutes of signoff, 378 CPU minutes), mostly in the 180 offset runs
-and the staircases. On the extracted core it needs about 640 CPU minutes, against a budget of 200
+and the staircases. On the extracted core it needs about 570 CPU minutes, against a budget of 200
 (Verification, CI cost).
 
 ## Layout of the repository
