@@ -160,8 +160,11 @@ Benches
 - **Stops at the bias with looser tolerances.** With reltol = 3e-4, abstol = 1 nA and a 0.2 us step limit,
   two runs stopped with 'timestep too small' at node n1 of the bias, each just after a PH1 rise: sample
   12 of offset_1u at ff at 10.017 us (build/new_offset_1u_ff30, the other 29 samples ran through) and
-  sine_10u at ss at 2.72002 ms (build/new_sine_10u_ss). The benches went back to reltol = 1e-4,
-  abstol = 100 pA and the 0.1 us limit. The stop at n1 on a clock edge is not found yet.
+  sine_10u at ss at 2.72002 ms (build/new_sine_10u_ss). With the present options sine_10u at ss ran
+  through (build/present_sine_10u_ss), so the benches went back to reltol = 1e-4, abstol = 100 pA and the
+  0.1 us limit. With those, sample 3 of offset_1u at ff stops the same way at 10.017 us and sample 12 runs
+  through (build/present_offset_1u_ff12, 12 samples). The stop at n1 on the first PH1 rise is marginal
+  and moves with the options. Its cause is not found yet.
 
 Operating conditions
 --------------------
