@@ -177,6 +177,25 @@ Benches
 - **Overload over its CPU allowance.** With holds of 100 us and three ADC periods after each release, the
   bench takes 775 to 819 CPU seconds a corner (149 s per simulated millisecond on the extracted core),
   40 CPU minutes over the three corners against 20. It is open.
+- **Offset refused with one pulse source per clock phase.** A clock of one 10 ns pulse per phase, with a
+  breakpoint at each end of a ramp only, took 12 % fewer time points and 7 % less CPU time in offset_10u at
+  tt (build/pulse_offset_10u), but the three window means went 16.39, 15.92 and 16.07 uV, a ring of 4.7 pA
+  at the input, and the measurement refused the run as unsettled. With the looser tolerances as well they
+  drifted apart by a ratio of 1.4. The step through each ramp sets the charge that the switches inject, so
+  the clock keeps its five pulse sources a phase.
+- **A clock without breakpoints was stepped over.** A behavioural clock shaped by tanh (3.6 ns) has no
+  breakpoints, and in a deck with the clock alone into 2 pF and the 0.1 us step limit the solver stepped
+  across the edges. Against the same deck with a 1 ns limit, the edges crossed half swing up to 29 ns late
+  and a 10 to 90 % fall took 57 ns instead of 8 ns. Such a clock would need a short step limit through
+  every edge, so it was not taken further.
+- **Stops at the bias with looser tolerances.** With reltol = 3e-4, abstol = 1 nA and a 0.2 us step limit,
+  two runs stopped with 'timestep too small' at node n1 of the bias, each just after a PH1 rise: sample
+  12 of offset_1u at ff at 10.017 us (build/new_offset_1u_ff30, the other 29 samples ran through) and
+  sine_10u at ss at 2.72002 ms (build/new_sine_10u_ss). With the present options sine_10u at ss ran
+  through (build/present_sine_10u_ss), so the benches went back to reltol = 1e-4, abstol = 100 pA and the
+  0.1 us limit. With those, sample 3 of offset_1u at ff stops the same way at 10.017 us and sample 12 runs
+  through (build/present_offset_1u_ff12, 12 samples). The stop at n1 on the first PH1 rise is marginal
+  and moves with the options. Its cause is not found yet.
 
 Operating conditions
 --------------------
@@ -193,6 +212,7 @@ Operating conditions
   means with six digits (1.00004, 1.00004, 1.00003 V), so the first step read zero. The deck now writes
   the means less the ideal output.
 - **CI far over its CPU budget,** about 640 CPU minutes against 200. The chopped circuit takes
-  about 400 time points a chopping period, three quarters of them at the clock edges, and the extracted
-  chopper and OTA made each point 1.75 times as costly. No fix yet. Looser tolerances and a 0.2 us step
-  limit save up to 40 % on the offset bench but are not yet shown to run through every sample.
+  about 400 time points a chopping period, most of them at the clock edges, and the extracted chopper and
+  OTA made each point 1.75 times as costly. The staircases now run each level from its own operating
+  point, which takes out the settling of every step. The looser tolerances saved a third of the CPU time
+  but stopped two runs (Benches above), so they were not kept. The budget is still not met.
