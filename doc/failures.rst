@@ -56,6 +56,20 @@ Chopper and bias
   core (pg to n1), and the self-biased cascodes were dropped for long devices, whose outputs move 1.3 to
   2.9 % over 3.0 to 3.6 V.
 
+- **Offset with a 1 us clock gap of 1.816 nA** (3 sigma of 10 samples at ff, row offset_gap_10u, extracted
+  core, CI) against 1 nA. The input chopper opens both paths for the whole gap, and each switch leaves its
+  share of channel charge on ca or cb. WE reaches the chopper through a higher impedance than VCM, so the
+  WE side takes about 1 % more charge, and the OTA holds about 109 uV across its gates through every gap.
+  Without mismatch the row read 0.639 nA on the schematic and 1.394 nA extracted at ff (``signoff sim
+  signoff/tia.toml offset_gap --corner ff --samples 0``, build/gap_ff_sch and build/gap_ff_ext). About
+  half of what the drawing adds comes from OTA rows whose tracks run in name order, so clock tracks lie
+  beside load_1, load_2, top_a and fold_a (4 to 7 fF each). A chopper with its own NOR latch, holding its
+  phase through the gap and breaking a few ns before it makes, with the OTA's signal tracks placed ahead
+  of its clock tracks, read -0.317 to 0.361 nA over 10 samples at ff (build/gap_ff_final10). It was not
+  taken into this build, because ota_follower in the core configuration then had no operating point at
+  ss (ca and cb hang on open switches while the solver searches), and the latch nodes have no starting
+  guesses in the benches yet. The row is open.
+
 Feedback and low-pass
 ~~~~~~~~~~~~~~~~~~~~~
 

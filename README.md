@@ -46,14 +46,16 @@ samples. The chopping ripple then cancels in each pair.
 | VDD | 3.0 to 3.6 V | every row, at its corners |
 | Temperature | -20 to 85 C | every row, at its corners |
 | VCM | 1.45 to 1.55 V | +-FS held in both ranges at ss and 3.0 V, at both ends (run P1) |
-| Clock gap between PH1 and PH2 | 100 ns to 1 us | offset_gap_10u, the 10 uA offset with a 1 us gap at ff (CI) |
+| Clock gap between PH1 and PH2 | 100 ns to 1 us | offset_gap_10u, the 10 uA offset with a 1 us gap at ff (CI; open, 1.8 nA against 1 nA) |
 | Clock at power-up | PH1 high and PH2 low until VDD has passed 90 %, then chopping | powerup, both ramps at every corner (CI) |
 | ADC | 2 pF, 200 us acquisition, n + 1/2 chopping periods, pairs averaged | sampler and pair rows (CI) |
 | Electrode | Rs at least 1 kOhm, Cdl up to 10 uF | loop margin and settling at ss at both ends of Cdl (run E1) |
 
-A longer clock gap moves the offset (finding S2 of the Design review), so the gap is limited to the 1 us
-at which the offset row still holds. That row runs in the 10 uA range only, where an offset voltage at WE
-gives ten times the current that it gives in the 1 uA range.
+A longer clock gap moves the offset (finding S2 of the Design review), so the gap is limited to 1 us. That
+row runs in the 10 uA range only, where an offset voltage at WE gives ten times the current that it gives
+in the 1 uA range. On the extracted core it misses at ff with mismatch (1.8 nA, 3 sigma, against 1 nA),
+because the input chopper leaves unequal switch charge on the OTA's gates for the whole gap; it is on the
+open items (Design failures).
 
 At ss and 3.0 V the output stage reaches +-FS in both ranges for VCM from 1.40 to 1.55 V, with the end
 error under 0.001 % FS. At 1.60 V the 10 uA range misses the negative end by 0.33 % FS, at 1.35 V
