@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before and during the first build, each time by reading the specification
 and the plan and working concrete cases through them. The table keeps every finding, what we did about
 it and what shows it here. R1 to R8 are from the first review; S1 to S3 are from the second, which came
-with the first whole circuit. T1 to T9 and P1 to P3 are from a review of that circuit with runs at every
+with the first whole circuit. T1 to T12 and P1 to P3 are from a review of that circuit with runs at every
 corner. P1 to P3 give the reasons for the limits of the project rows that hold R2,
 S2 and R7. Runs are named as in the Verification document.
 
@@ -177,3 +177,43 @@ S2 and R7. Runs are named as in the Verification document.
      - The ports table states the largest gap, the VCM tolerance and the electrode range, each shown at its
        ends by a run, and what a microfarad electrode does to settling in each range.
      - offset_gap_10u (project row); the points and electrode runs in the Verification document
+   * - T3
+     - CI took 378 CPU minutes in run V4 and about 640 on the extracted core, against 200. A chopping period
+       takes about 400 time points, three quarters of them at the clock edges, and each point costs 1.75
+       times as much on the extracted core.
+     - serious
+     - The staircase levels run from their own operating points, which halves their cost. A single pulse
+       per clock phase and a smooth clock saved little or moved the edges. The budget is not met and is
+       an open item with its projection (about 570 CPU minutes).
+     - CI cost table in the Verification document; ci_cost on the open items
+   * - T4
+     - Looser solver tolerances would cut a third of the CPU time, but a tolerance changes every chopped
+       figure and can stop runs.
+     - moderate
+     - The tolerance study moved offsets by at most 3.2 pA, but reltol 3e-4, abstol 1 nA and a 0.2 us step
+       stopped two runs at the first PH1 rise (offset_1u at ff, sine_10u at ss), so the design's options
+       stay at reltol 1e-4, abstol 100 pA and a 0.1 us step.
+     - Solver tolerances in the Verification document
+   * - T10
+     - Runs still stopped with every node NaN: an offset sample at the first clock edge, the slow power-up
+       at an edge with VDD near 0.8 V, and the noise bench's series-cell operating point at ss.
+     - serious
+     - A 1 pF decoupling capacitor on each bias mirror gate line, plain Newton first for the series cell,
+       and a power-up sequence in which the host holds phase 1 until VDD has passed 90 %. The NaN comes
+       from a model evaluation that ngspice cannot back out of; ideal resistors in place of the kit's rhigh
+       and rppd let two stopped runs through, and the source is not isolated further.
+     - offset_1u, noise_1u and powerup_settle (every corner, CI); Design failures, Benches
+   * - T11
+     - After a change into the 100 kOhm range at half scale, oa rang 23 mV past its new level, because that
+       range's R_f C_f zero (34 kHz) sits at the loop's crossover with the electrode's 1 nF.
+     - moderate
+     - More Cf in that range meets the row but departs from the single 47 pF that the specification gives
+       and grows the WE spike of the change, so it was not taken. Open.
+     - rangestep_glitch (project row, open)
+   * - T12
+     - With a 1 us gap the extracted core's offset reached 1.8 nA (3 sigma) at ff, from unequal switch
+       charge left on the OTA's gates for the whole gap and clock tracks beside signal tracks in the OTA.
+     - serious
+     - A latched input chopper with the OTA's tracks reordered meets the row (-0.32 to 0.36 nA, 10 samples)
+       but left the follower bench without an operating point at ss. Open.
+     - offset_gap_10u (project row, open)
