@@ -185,6 +185,10 @@ Benches
   498 us (build/pu2_ff). The stop itself is ngspice's: the whole solution turns NaN (ngdebug shows every
   node NaN), and a compiled model restarts from that iterate. In two stopped runs, ideal resistors in
   place of the rhigh and rppd devices (r3_cmc) let the run through; the source was not isolated further.
+  With this sequence tt settles in 753 us (build/v_powerup_tt), but ss stops at 14.6 us of the 10 us ramp,
+  during start-up with the clock still held, and still does with the clock started 20 us later. Scratch
+  copies of that run went through without the bias gate-line capacitors, with the clock running from the
+  start, or with 1 pF on the OTA's cascode bias lines. The row is open.
 - **The power-up deck read no held samples,** because the run length was a vector of the operating-point
   plot and was not visible once the transient's plot was current. It is now a control variable. The
   corrected deck has not been run yet.
