@@ -171,7 +171,8 @@ Benches
   and it names it whenever the whole solution has gone bad. Small option changes (method, reltol, rshunt)
   let this sample through, so the failure is marginal. A 1 pF cmim capacitor on each mirror gate line of
   the bias (n1 to VSS, pg to VDD) also lets it through at the design's own options (build/ff_s3b), and
-  it keeps clock kick off the mirror gates, so it stays. Bias start-up moved from 1.51 to 2.05 us (fast
+  it keeps clock kick off the mirror gates, so it stays. With them sample 8 stops instead, at 150.017 us
+  just after a PH1 rise (build/v_offset_1u_ff30), so the stop is not cured and offset_1u at ff is open. Bias start-up moved from 1.51 to 2.05 us (fast
   ramp) and from 11.4 to 12.1 us (held core) at ss (build/bias_caps).
 - **No operating point for the series cell in the noise bench at ss.** Straight to gmin stepping (the
   shared noopiter), the solve with the cell behind 1 GOhm hit a singular matrix and failed. That case
