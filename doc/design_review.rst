@@ -198,10 +198,11 @@ S2 and R7. Runs are named as in the Verification document.
      - Runs still stopped with every node NaN: an offset sample at the first clock edge, the slow power-up
        at an edge with VDD near 0.8 V, and the noise bench's series-cell operating point at ss.
      - serious
-     - A 1 pF decoupling capacitor on each bias mirror gate line, plain Newton first for the series cell,
-       and a power-up sequence in which the host holds phase 1 until VDD has passed 90 %. The NaN comes
-       from a model evaluation that ngspice cannot back out of; ideal resistors in place of the kit's rhigh
-       and rppd let two stopped runs through, and the source is not isolated further.
+     - Plain Newton first for the series cell, and a power-up sequence in which the host holds phase 1
+       until VDD has passed 90 %. Capacitors on the bias mirror gate lines only moved the offset stop to
+       another sample and were taken out. The NaN comes from a model evaluation that ngspice cannot back
+       out of; ideal resistors in place of the kit's rhigh and rppd let two stopped runs through, and the
+       source is not isolated further. The offset stop at ff is open.
      - offset_1u, noise_1u and powerup_settle (every corner, CI); Design failures, Benches
    * - T11
      - After a change into the 100 kOhm range at half scale, oa rang 23 mV past its new level, because that

@@ -168,12 +168,11 @@ Benches
   at about five times the CPU time of that run.
 - **An offset run stopped at the first clock edge** (offset_1u at ff, mismatch sample 3, 'timestep too
   small' at 10.02 us in CI). ngspice names the bias node n1 because it is the first node of the netlist,
-  and it names it whenever the whole solution has gone bad. Small option changes (method, reltol, rshunt)
-  let this sample through, so the failure is marginal. A 1 pF cmim capacitor on each mirror gate line of
-  the bias (n1 to VSS, pg to VDD) also lets it through at the design's own options (build/ff_s3b), and
-  it keeps clock kick off the mirror gates, so it stays. With them sample 8 stops instead, at 150.017 us
-  just after a PH1 rise (build/v_offset_1u_ff30), so the stop is not cured and offset_1u at ff is open. Bias start-up moved from 1.51 to 2.05 us (fast
-  ramp) and from 11.4 to 12.1 us (held core) at ss (build/bias_caps).
+  and it names it whenever the whole solution has gone bad (ngdebug shows every node NaN). Small option
+  changes (method, reltol, rshunt) let this sample through. A 1 pF cmim capacitor on each mirror gate line
+  of the bias let it through as well (build/ff_s3b), but sample 8 then stopped at 150.017 us
+  (build/v_offset_1u_ff30), chopper_pump stopped at ss in the core configuration and the power-up at ss
+  stopped in its fast ramp, so the capacitors were taken out again. The stop is open.
 - **No operating point for the series cell in the noise bench at ss.** Straight to gmin stepping (the
   shared noopiter), the solve with the cell behind 1 GOhm hit a singular matrix and failed. That case
   now lets plain Newton go first, and the bench reads 6.62 pA rms at ss (build/noise_ss3).
@@ -186,10 +185,9 @@ Benches
   498 us (build/pu2_ff). The stop itself is ngspice's: the whole solution turns NaN (ngdebug shows every
   node NaN), and a compiled model restarts from that iterate. In two stopped runs, ideal resistors in
   place of the rhigh and rppd devices (r3_cmc) let the run through; the source was not isolated further.
-  With this sequence tt settles in 753 us (build/v_powerup_tt), but ss stops at 14.6 us of the 10 us ramp,
-  during start-up with the clock still held, and still does with the clock started 20 us later. Scratch
-  copies of that run went through without the bias gate-line capacitors, with the clock running from the
-  start, or with 1 pF on the OTA's cascode bias lines. The row is open.
+  With this sequence and the bias gate-line capacitors of the entry above, tt settled in 753 us
+  (build/v_powerup_tt) but ss stopped at 14.6 us of the 10 us ramp, during start-up with the clock still
+  held. A scratch copy of that run without the capacitors went through, and they were taken out.
 - **The power-up deck read no held samples,** because the run length was a vector of the operating-point
   plot and was not visible once the transient's plot was current. It is now a control variable. The
   corrected deck has not been run yet.

@@ -38,12 +38,6 @@ xmno2 ibp_ab n1 VSS VSS sg13_hv_nmos w=10u l=4u m=2
 xmpo1 ibn_ota pg VDD VDD sg13_hv_pmos w=8u l=8u ; copies of xmp2
 xmpo2 ibn_ab pg VDD VDD sg13_hv_pmos w=8u l=8u
 
-* GATE LINE DECOUPLING
-* Without these, Newton lost the NMOS gate line at a clock edge in the chopped runs and during a slow VDD
-* ramp ('timestep too small' at n1, Design failures). They also keep clock kick off the mirror gates.
-xcn1 n1 VSS cap_cmim w=26u l=26u ; 1 pF, about 1 us with the 1 uA diode
-xcpg VDD pg cap_cmim w=26u l=26u
-
 * WIRE LOADS
 cw_n1 n1 VSS 6f ; 60 um along the NMOS mirror row
 cw_pg pg VDD 6f ; 60 um along the PMOS mirror row
