@@ -96,7 +96,8 @@ def readme_table(folder, name):
     rows = (folder / "spec" / "table.md").read_text().splitlines()
     if len(rows) < 3:
         sys.exit(f"{folder / 'spec' / 'table.md'} has no rows")
-    head = f"Figures from the schematic netlists of the six blocks, run {name} (``signoff run``), worst over its corners."
+    head = (f"Figures from run {name} (``signoff run``), worst over its corners: chopper and OTA extracted from"
+            " their layout, the other blocks from their schematic netlists.")
     return [README_BEGIN, "", head.replace("``", "`"), ""] + rows + ["", README_END]
 
 
