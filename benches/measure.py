@@ -583,17 +583,24 @@ def overload_recovery(time, held, events, band):
     return found
 
 
-def powerup_settling(time, held, ready, band):
-    """Settling time (s) from ready (VDD at 90 %) against the mean of the last two held samples, which must lie
-    within the band of each other."""
+def powerup_reference(time, held, ready, band):
+    """Settled value after VDD reached 90 %: the mean of the last two held samples, which must lie within the
+    band of each other."""
     after = [(t, value) for t, value in zip(time, held) if t > ready]
     if len(after) < 3:
-        raise MeasureError(f"{len(after)} held samples after VDD reached 90 %; settling needs three or more")
+        raise MeasureError(f"{len(after)} held samples after VDD reached 90 %; the settled value needs three or more")
     (_, last_but_one), (_, last) = after[-2:]
     if abs(last - last_but_one) > band:
         raise MeasureError(f"the last two held samples differ by {abs(last - last_but_one) * 1e3:.3g} mV, more than the "
                            f"{band * 1e3:.3g} mV band: the output has not settled by the end of the run")
-    return held_settling(time, held, ready, time[-1], (last + last_but_one) / 2, band)
+    return (last + last_but_one) / 2
+
+
+def powerup_settling(time, held, ready, band, reference=None):
+    """Settling time (s) from ready (VDD at 90 %) against reference, by default the run's own settled value."""
+    if reference is None:
+        reference = powerup_reference(time, held, ready, band)
+    return held_settling(time, held, ready, time[-1], reference, band)
 
 
 def range_settling(time, out, amplifier, events, window=50e-6, floor=10e-6):
@@ -691,17 +698,26 @@ def run_overload(arguments):
 
 
 def run_powerup(arguments):
-    folder, worst = _directory(), 0.0
+    folder, runs = _directory(), {}
     for case in arguments.cases:
         time, held, band, _ = _held_samples(folder, case)
         ready_path = folder / f"ready_{case}.txt"
-        ready = column(read_table(ready_path), "time", ready_path)[0]
-        settle = powerup_settling(time, held, ready, band)
+        runs[case] = time, held, column(read_table(ready_path), "time", ready_path)[0], band
+    reference = None
+    if arguments.settled is not None:
+        if arguments.settled not in runs:
+            raise MeasureError(f"the settled value is to come from {arguments.settled}, which is not among the cases")
+        reference = powerup_reference(*runs[arguments.settled])
+    worst = 0.0
+    for case, (time, held, ready, band) in runs.items():
+        settle = powerup_settling(time, held, ready, band, reference)
         print(f"* {case} ramp: VDD at 90 % at {ready * 1e6:.2f} us, settled after {settle * 1e6:.1f} us "
               f"(band {band * 1e3:.3f} mV)")
         if math.isnan(settle):
             raise MeasureError(f"{case} ramp: the held samples do not stay within the band")
         worst = max(worst, settle)
+    if reference is not None:
+        print(f"* settled value {reference:.6f} V from the last two held samples of the {arguments.settled} ramp")
     _say("settle_us", worst * 1e6)
 
 
@@ -749,6 +765,7 @@ def main(argv=None):
     command.add_argument("cases", nargs="+")
     command.set_defaults(run=run_overload)
     command = commands.add_parser("powerup")
+    command.add_argument("--settled", help="case whose last two held samples give the settled value of every case")
     command.add_argument("cases", nargs="+")
     command.set_defaults(run=run_powerup)
     arguments = parser.parse_args(argv)

@@ -831,6 +831,48 @@ def test_powerup_command_fails_on_missing_or_garbled_input(tmp_path, monkeypatch
     assert measure.main(["powerup", "fast"]) == 1
 
 
+
+def test_powerup_settling_against_a_given_settled_value():
+    time, held = powerup_run(2)
+    time, held = time[:4], held[:4]
+    assert measure.powerup_settling(time, held, 9e-6, 1e-3, reference=1.5) == pytest.approx(time[2] - 9e-6, abs=1e-12)
+    assert measure.powerup_settling(time, held, 9e-6, 1e-3, reference=1.5 - 0.8e-3) == pytest.approx(time[3] - 9e-6, abs=1e-12)
+    assert math.isnan(measure.powerup_settling(time, held, 9e-6, 1e-3, reference=1.5 + 1.5e-3))
+    with pytest.raises(MeasureError):
+        measure.powerup_settling(time[:1], held[:1], 9e-6, 1e-3, reference=1.5)
+
+
+def fast_ramp(last=0.4e-3):
+    """Four held samples of a fast ramp that ends 0.4 mV above the slow ramp's settled 1.5 V, and 1.2 mV above
+    it one sample earlier: in its own band at the third sample, in the slow ramp's at the fourth."""
+    time = held_times(4)
+    return time, [3.3, 1.6, 1.5 + 1.2e-3, 1.5 + last]
+
+
+def test_powerup_command_takes_the_settled_value_from_the_named_ramp(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_powerup(tmp_path, "fast", *fast_ramp(), 9e-6)
+    write_powerup(tmp_path, "slow", *powerup_run(2), 9e-6)
+    assert measure.main(["powerup", "fast", "slow"]) == 0
+    assert printed_figures(capsys.readouterr().out)["settle_us"] == pytest.approx(762 - 9, abs=1e-6)
+    assert measure.main(["powerup", "--settled", "slow", "fast", "slow"]) == 0
+    assert printed_figures(capsys.readouterr().out)["settle_us"] == pytest.approx(1017 - 9, abs=1e-6)
+
+
+def test_powerup_command_fails_when_the_short_ramp_ends_outside_the_band(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_powerup(tmp_path, "fast", *fast_ramp(last=1.1e-3), 9e-6)
+    write_powerup(tmp_path, "slow", *powerup_run(2), 9e-6)
+    assert measure.main(["powerup", "--settled", "slow", "fast", "slow"]) == 1
+    assert measure.main(["powerup", "--settled", "medium", "fast", "slow"]) == 1
+    write_powerup(tmp_path, "fast", *fast_ramp(), 9e-6)
+    time, held = powerup_run(2)
+    held[-1] = 1.5 + 2e-3
+    write_powerup(tmp_path, "slow", time, held, 9e-6)
+    assert measure.main(["powerup", "--settled", "slow", "fast", "slow"]) == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
 # START-UP
 
 def startup_run(final=1.2e-6, tau=2e-6, start=5e-6, ramp=10e-6, sign=1, over=False):
