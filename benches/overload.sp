@@ -10,12 +10,13 @@ wimsense-tia: recovery from +2 FS and -2 FS overloads in both ranges, read from 
 * TIMING
 * Every event falls 6 us after an acquisition ends. The zero-input lead-in gives two held samples, one
 * after each reset rail, for the settled value. Each overload lasts 100 us, twice the 1 MOhm feedback time
-* constant, and with the recovery after it takes three ADC periods, so three held samples follow each
-* release (152, 407 and 662 us after it).
+* constant. In the 1 uA range three held samples follow each release (152, 407 and 662 us after it), because
+* at ss that range needs the third. The 10 uA range is back by the second at every corner, so it stops
+* there, and a slower recovery fails the run.
 .param tsamp = 255u
 .param tlead = {2 * tsamp}
 .param thold = 100u
-.param tevent = {3 * tsamp}
+.param tevent = {(rng > 0 ? 3 : 2) * tsamp}
 .param tplus = {tlead}
 .param tminus = {tlead + tevent}
 .param tstop = {tlead + 2 * tevent}

@@ -11,11 +11,12 @@ wimsense-tia: whole-circuit power-up at zero input with VDD ramps of 10 us and 1
 .include transient.inc
 
 * TIMING
-* The 1 uA range has the slowest filter and feedback poles. The slow run lasts until three held samples
-* after VDD reaches 90 %, the last two of which give the settled value. After the fast ramp OUT starts
-* at a rail and takes about as long as an overload to come back, so that run has five samples.
+* The 1 uA range has the slowest filter and feedback poles. The slow run lasts until four held samples
+* after VDD reaches 90 %, the last two of which give the settled value of both runs. After the fast ramp
+* OUT starts at a rail and takes about as long as an overload to come back, so that run has four samples
+* and needs no settled value of its own.
 .param tsamp = 255u
-.param tfast = {5 * tsamp + 5u}
+.param tfast = {4 * tsamp + 5u}
 .param tslow = {7 * tsamp + 5u}
 .csparam tsamp = {tsamp}
 .csparam tfast = {tfast}

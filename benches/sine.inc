@@ -6,13 +6,16 @@
 .include transient.inc
 
 * TIMING
-* Two DC levels of two ADC periods each give the run's own transimpedance, then the 1 kHz sine runs
-* for three periods, of which the last two are analysed.
+* The first DC level starts from its own operating point, so one ADC period covers it. The second follows
+* a full-scale step and keeps two, since the 1 uA range at ss is still 0.1 V off one period after the step.
+* The 1 kHz sine then has 235 us to settle before the two analysed periods (1 to 3 ms).
 .param tsamp = 255u
-.param tlevel = {2 * tsamp}
-.param tsine = {2 * tlevel}
-.csparam tlevel = {tlevel}
+.param tstep = {tsamp}
+.param tsine = {3 * tsamp}
+.param tlead = 235u
+.csparam tsamp = {tsamp}
 .csparam tsine = {tsine}
+.csparam tlead = {tlead}
 
 * CIRCUIT
 xdut vdd 0 we vcm ph1 ph2 range out tia
@@ -29,17 +32,17 @@ xadc out held vdd 0 rig_adc tstart=49u tsamp={tsamp} tacq=200u pre=1 tpre={tsamp
 * Before it starts the sine source holds fs sin(-30 deg) = -fs/2, so the step source adds fs for the
 * first level, and the sine then starts from the second level without a step.
 vstim stim vel 0
-istep we stim pwl(0 {fs} {tlevel} {fs} {tlevel + 1u} 0)
+istep we stim pwl(0 {fs} {tstep} {fs} {tstep + 1u} 0)
 isine we stim sin(0 {fs} 1k {tsine} 0 -30)
 
 .control
 save v(held) v(out) v(vcm) i(vstim)
-let stop = tsine + 3e-3
+let stop = tsine + tlead + 2e-3
 tran 0.5u $&stop 0 0.1u
 echo "current output" > levels.txt
 let level = 1
 while level < 3
-  let at = level * tlevel - 3e-6
+  let at = (2 * level - 1) * tsamp - 3e-6
   meas tran sample find v(held) at=$&at
   meas tran reference find v(vcm) at=$&at
   meas tran amps find i(vstim) at=$&at
