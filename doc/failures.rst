@@ -193,7 +193,13 @@ Benches
   corrected deck has not been run yet.
 - **Overload over its CPU allowance.** With holds of 100 us and three ADC periods after each release, the
   bench takes 775 to 819 CPU seconds a corner (149 s per simulated millisecond on the extracted core),
-  40 CPU minutes over the three corners against 20. It is open.
+  40 CPU minutes over the three corners against 20. With two held samples after each release in the 10 uA
+  range it took 40.8 minutes (build/cut_overload_tt, _ss and _ff). The 1 uA range needs its third
+  sample at ss, and the lead-in needs one sample after each reset rail, so it is open.
+- **Power-up over its CPU allowance,** 28.1 CPU minutes over the three corners in run V5 against 15. With
+  the fast ramp ended at its fourth held sample and judged against the slow ramp's settled value, it took
+  26.2 minutes (build/cut_powerup_tt, _ss and _ff). The 1 ms ramp and the fast ramp's settling at ss
+  take the rest, so it is open.
 - **Offset refused with one pulse source per clock phase.** A clock of one 10 ns pulse per phase, with a
   breakpoint at each end of a ramp only, took 12 % fewer time points and 7 % less CPU time in offset_10u at
   tt (build/pulse_offset_10u), but the three window means went 16.39, 15.92 and 16.07 uV, a ring of 4.7 pA
