@@ -1,0 +1,202 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import bench, fit  # noqa: E402
+from model.frontend import CHOP_HZ, FrontEnd, Range, cell_admittance  # noqa: E402
+
+
+def front_end(resistance=1e6, loop_gain=1e12, string=None, **changes):
+    stage = dict(full_scale=1e-6, string=string or (0.0, resistance, 0.0, 0.0), force_ohm=1e3,
+                 feedback_cap=47e-12, string_noise=0.0, string_flicker=0.0, temp_coeff=-2300e-6, leakage=0.0)
+    stage.update(changes.pop("stage", {}))
+    values = dict(temperature=0.0, loop_gain=loop_gain, ota_floor=0.0, prechop_offset=0.0, lowpass_noise=0.0,
+                  lowpass_flicker=0.0, lowpass_at_chop=0.01, ranges={"1u": Range(**stage)})
+    values.update(changes)
+    return FrontEnd(**values)
+
+
+# TRANSIMPEDANCE
+
+@pytest.mark.parametrize("resistance", [1e6, 2e6, 1e5])
+def test_transimpedance_is_the_string(resistance):
+    assert front_end(resistance).transimpedance("1u") == pytest.approx(resistance, rel=1e-9)
+
+
+def test_finite_loop_gain_lowers_transimpedance():
+    model = front_end(1e6, loop_gain=1e3)
+    assert model.transimpedance("1u") == pytest.approx(1e6 - (1e6 + 1e3) / 1e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("square", [3e9, -3e9])
+def test_cubic_term_counts_and_square_term_cancels(square):
+    model = front_end(string=(1e-3, 1e6, square, 4e16))
+    assert model.transimpedance("1u") == pytest.approx(1e6 + 4e16 * 0.5e-6**2, rel=1e-9)
+
+
+def test_temperature_moves_the_output_by_its_coefficient():
+    model = front_end(1e6)
+    warm = model.output("1u", 1e-6, temperature=model.temperature + 10)
+    assert warm == pytest.approx(1.0 * (1 - 0.023), rel=1e-9)
+
+
+def test_linearity_error_of_a_cubic():
+    model = front_end(string=(0.0, 1e6, 0.0, 4e16))
+    expected = (4e16 * 1e-18 - 4e16 * 0.25e-12 * 1e-6) / (model.transimpedance("1u") * 1e-6)
+    assert model.linearity_error("1u", 1e-6) == pytest.approx(expected, rel=1e-9)
+
+
+# OFFSET AND RIPPLE
+
+@pytest.mark.parametrize("pump, leakage", [(1e-9, 0.2e-9), (0.2e-9, 1e-9), (-1e-9, 0.0)])
+def test_offset_is_minus_what_enters_we(pump, leakage):
+    model = front_end(pump_current=pump, stage={"leakage": leakage})
+    assert model.offset_current("1u") == pytest.approx(-(pump + leakage), abs=1e-15)
+
+
+def test_offset_needs_the_pumping_run():
+    with pytest.raises(ValueError):
+        front_end().offset_current("1u")
+
+
+def test_ripple_is_offset_times_noise_gain_through_the_filter():
+    model = front_end(prechop_offset=-1e-3)
+    feedback = 1e6 / (1 + 2j * math.pi * CHOP_HZ * 1e6 * 47e-12)
+    expected = 2 * 1e-3 * abs(1 + feedback * complex(cell_admittance(CHOP_HZ))) * 0.01
+    assert model.ripple_pp("1u") == pytest.approx(expected, rel=1e-9)
+    assert 15 < expected / 2e-5 < 25
+
+
+# NOISE
+
+def test_white_noise_integrates_to_density_times_bandwidth():
+    model = front_end(stage={"string_noise": 1e-26})
+    assert model.input_noise_rms("1u") == pytest.approx(math.sqrt(1e-26 * (1e3 - 0.01)), rel=1e-4)
+
+
+def test_flicker_noise_integrates_to_its_logarithm():
+    model = front_end(stage={"string_flicker": 1e-26})
+    assert model.input_noise_rms("1u") == pytest.approx(math.sqrt(1e-26 * math.log(1e5)), rel=1e-3)
+
+
+def test_lowpass_noise_is_divided_by_the_transimpedance():
+    model = front_end(2e6, lowpass_noise=4e-14)
+    assert model.input_noise_rms("1u") == pytest.approx(math.sqrt(4e-14 / 4e12 * (1e3 - 0.01)), rel=1e-4)
+
+
+def test_dynamic_range_of_a_known_noise():
+    model = front_end(stage={"string_noise": 1e-26})
+    noise = math.sqrt(1e-26 * (1e3 - 0.01))
+    assert model.dynamic_range_db() == pytest.approx(20 * math.log10(1e-6 / math.sqrt(2) / noise), abs=1e-3)
+
+
+def test_cell_noise_follows_its_temperature():
+    cold = front_end(temperature=150.0).input_noise_rms("1u")
+    warm = front_end(temperature=300.0).input_noise_rms("1u")
+    assert warm / cold == pytest.approx(math.sqrt(2), rel=1e-6)
+
+
+def test_noise_record_has_the_density_of_the_model():
+    model = front_end(stage={"string_noise": 1e-24})
+    record = model.noise_record("1u", rate=1000.0, count=2**16, seed=1)
+    assert np.var(record) == pytest.approx(1e-24 * 500, rel=0.05)
+
+
+# FITS
+
+def test_string_fit_recovers_a_cubic():
+    current = np.linspace(-1.1e-6, 1.1e-6, 21)
+    voltage = 2e-4 + 1e6 * current + 3e9 * current**2 - 4e16 * current**3
+    coefficients = fit.string_polynomial(current, voltage)
+    assert coefficients == pytest.approx((2e-4, 1e6, 3e9, -4e16), rel=1e-6)
+
+
+@pytest.mark.parametrize("current, voltage", [
+    (np.linspace(0.1e-6, 1e-6, 9), np.linspace(0.1, 1, 9)),
+    (np.linspace(-1e-6, 1e-6, 3), np.linspace(-1, 1, 3)),
+    (np.linspace(-1e-6, 1e-6, 9), np.r_[np.linspace(-1, 1, 8), np.nan]),
+    (np.linspace(-1e-6, 1e-6, 9), -np.linspace(-1, 1, 9)),
+    (np.linspace(-1e-6, 1e-6, 9), np.linspace(-1, 1, 8)),
+])
+def test_string_fit_refuses_bad_sweeps(current, voltage):
+    with pytest.raises(fit.FitError):
+        fit.string_polynomial(current, voltage)
+
+
+def test_white_and_flicker_recovered():
+    frequency = np.logspace(-2, 3, 51)
+    white, flicker = fit.white_and_flicker(frequency, 1e-26 + 3e-25 / frequency)
+    assert (white, flicker) == pytest.approx((1e-26, 3e-25), rel=1e-6)
+
+
+@pytest.mark.parametrize("density", [-np.ones(5), np.r_[np.ones(4), np.nan], np.ones(3)])
+def test_white_and_flicker_refuse_garbage(density):
+    with pytest.raises(fit.FitError):
+        fit.white_and_flicker(np.logspace(0, 2, len(density)), density)
+
+
+def test_capacitance_from_admittance():
+    frequency = np.array([1e4, 1e5])
+    admittance = 1e-6 + 2j * np.pi * frequency * 47e-12
+    assert fit.capacitance(frequency, admittance) == pytest.approx(47e-12, rel=1e-12)
+    with pytest.raises(fit.FitError):
+        fit.capacitance(frequency, np.conj(admittance))
+
+
+def test_temperature_coefficient():
+    assert fit.temperature_coefficient(1e6, 0.977e6, 10) == pytest.approx(-2.3e-3, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.temperature_coefficient(1e6, 0.977e6, 0)
+
+
+# BENCH PLUMBING
+
+def test_figures_are_parsed_and_text_is_skipped():
+    text = "loop_gain = 7.9E+06\nOSDI warning\nname = value\nleakage_high = -4.2e-15\n"
+    assert bench.parse_figures(text) == {"loop_gain": 7.9e6, "leakage_high": -4.2e-15}
+
+
+def test_table_reading(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" frequency inoise\n 1 2\n 10 3\n")
+    frequency, density = bench.read_table(path, 2)
+    assert list(frequency) == [1, 10] and list(density) == [2, 3]
+
+
+@pytest.mark.parametrize("text", [" frequency inoise\n 1 2\n 10 x\n", " frequency\n 1\n 2\n", " a b\n 1 2\n"])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path, 2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_table(tmp_path / "absent.txt", 2)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(bench.BenchError):
+        bench.need({"loop_gain": float("nan")}, "loop_gain")
+    with pytest.raises(bench.BenchError):
+        bench.need({}, "loop_gain")
+
+
+def test_agreement_in_percent():
+    model = front_end(1e6)
+    figures = {"rt_1u_phase1": 0.99e6, "rt_1u_phase2": 1.01e6, "rt_10u_phase1": 1, "rt_10u_phase2": 1}
+    assert bench.agreement(model, figures, ["1u"])["1u"] == pytest.approx(0.0, abs=1e-9)
+    figures["rt_1u_phase2"] = 0.99e6
+    assert bench.agreement(model, figures, ["1u"])["1u"] == pytest.approx((1e6 / 0.99e6 - 1) * 100, rel=1e-9)
+
+
+def test_bench_without_a_corner_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 2
