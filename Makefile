@@ -6,7 +6,7 @@ CONFIG = signoff/tia.toml
 BLOCKS = benches/block/blocks.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff sim pending blocks crossings clean layout
+.PHONY: test pytest signoff sim pending blocks crossings clean layout records
 
 test: pending pytest signoff
 
@@ -42,6 +42,14 @@ crossings:
 	mkdir -p build
 	signoff sim $(BLOCKS) bias_op chopper_ron feedback_ron lowpass_ac class_ab_swing ota_loop points loop \
 		--corner ff_3v0,ss_bcs,ff_wcs,sf,fs -j 2 --out build/crossings | tee build/crossings.log
+
+# The model's records at tt, ss and ff, from its own bench and the drawn chopper's pumping, into doc/records
+records: layout
+	mkdir -p build doc/records
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 2 --out build/records
+	signoff sim signoff/core.toml chopper_pump --corner tt,ss,ff -j 2 --out build/records_pump
+	$(PYTHON) model/records.py build/records build/records_pump --out doc/records
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -109,16 +109,17 @@ class FrontEnd:
     # NOISE RECORDS
 
     def noise_record(self, name, rate, count, seed):
-        """Input-referred noise samples at the ADC rate, shaped to the density above (1/f included)."""
+        """Input-referred noise samples at the ADC rate, shaped to the density above (1/f included). The
+        record is cut from one four times as long, so that its mean is not forced to zero."""
         generator = np.random.default_rng(seed)
-        frequency = np.fft.rfftfreq(count, 1 / rate)
+        length = 4 * count
+        frequency = np.fft.rfftfreq(length, 1 / rate)
         density = np.zeros_like(frequency)
         density[1:] = self.input_noise_density(name, frequency[1:])
-        amplitude = np.sqrt(density * rate * count / 2)
+        amplitude = np.sqrt(density * rate * length / 2)
         spectrum = amplitude * (generator.standard_normal(len(frequency))
                                 + 1j * generator.standard_normal(len(frequency))) / np.sqrt(2)
-        spectrum[0] = 0
-        return np.fft.irfft(spectrum, count)
+        return np.fft.irfft(spectrum, length)[:count]
 
 
 def cell_admittance(frequency):

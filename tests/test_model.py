@@ -200,3 +200,98 @@ def test_bench_without_a_corner_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 2
+
+
+# RECORDS
+
+from model import records  # noqa: E402
+
+
+def test_cottrell_falls_as_root_time():
+    assert records.cottrell([1.0, 4.0], 1e-6, 1.0) == pytest.approx([1e-6, 0.5e-6])
+
+
+def test_randles_sevcik_known_value():
+    # 1 mM, 1 cm^2, D = 1e-5 cm^2/s, 100 mV/s, 25 C: 0.2687 mA by the textbook constant
+    value = records.randles_sevcik(1, 1e-4, 1.0, 1e-9, 0.1, 298.15)
+    assert value == pytest.approx(2.687e-4, rel=2e-3)
+
+
+def test_voltammogram_peak_agrees_with_randles_sevcik():
+    peak = records.randles_sevcik(1, 1.0, 1.0, 1e-9, 0.05, 298.15)
+    _, potential, current = records.voltammogram(0.3, 0.05, 1, 1.0, 1.0, 1e-9, 298.15)
+    assert current.max() == pytest.approx(peak, rel=0.015)
+    assert potential[np.argmax(current)] == pytest.approx(0.0285, abs=0.003)
+    assert current.min() < 0
+
+
+def test_pairs_cancel_an_alternating_ripple():
+    values = 0.5 + 1e-3 * (-1.0) ** np.arange(10)
+    assert records.pair_means(values) == pytest.approx(np.full(5, 0.5), abs=1e-15)
+    with pytest.raises(ValueError):
+        records.pair_means([1.0])
+
+
+@pytest.mark.parametrize("name, estimate, expected", [
+    ("1u", 0.95e-6, "10u"), ("1u", -0.95e-6, "10u"), ("1u", 0.85e-6, "1u"),
+    ("10u", 0.85e-6, "10u"), ("10u", 0.75e-6, "1u"), ("10u", -0.75e-6, "1u")])
+def test_host_range_hysteresis(name, estimate, expected):
+    assert records.next_range(name, estimate) == expected
+
+
+def test_zero_calibration_removes_the_offset():
+    model = front_end(pump_current=2e-9, stage={"leakage": 0.5e-9})
+    generator = np.random.default_rng(1)
+    zero = records.zero_calibration(model, "1u", generator)
+    assert zero == pytest.approx(-2.5e-9 * 1e6, rel=1e-6)
+    pair = records.pair_means(records.samples(model, "1u", np.full(2, 1e-7), generator))[0]
+    assert (pair - zero) / model.transimpedance("1u") == pytest.approx(1e-7, rel=1e-6)
+
+
+def test_parameters_round_trip(tmp_path):
+    model = front_end(2e6)
+    path = tmp_path / "parameters.json"
+    path.write_text(bench.json.dumps(bench.parameters(model)))
+    assert records.load(path).transimpedance("1u") == pytest.approx(2e6, rel=1e-9)
+
+
+def test_records_fail_without_pumping(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(SystemExit):
+        records.main([str(tmp_path), str(tmp_path), "--out", str(tmp_path), "--corners", "tt"])
+
+
+# DATASHEET TABLE
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import datasheet  # noqa: E402
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
+def test_characteristics_least_typical_greatest(tmp_path, order):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      f"ratio,tt sample 1,{order[0]},%,schematic\nratio,tt sample 2,{order[1]},%,schematic\n"
+                      "ratio,ss sample 1,5.0,%,schematic\n"
+                      'offset_10u,"tt, 3sigma of 30 samples",-0.5,nA,schematic\n')
+    models = {corner: front_end(stage={"string_noise": 1e-26}) for corner in ("tt", "ss", "ff")}
+    for model in models.values():
+        model.ranges["10u"] = model.ranges["1u"]
+    text = datasheet.characteristics(values, models, "X")
+    ratio = text.split("Ratio of the two")[1].split("* -")[0]
+    assert "- 1\n" in ratio and "- 2\n" in ratio and "- 5\n" in ratio
+    offset = text.split("offset current, +-10 uA")[1].split("* -")[0]
+    assert "- -0.5\n" in offset and offset.count("     - \n") == 1
+
+
+def test_characteristics_fail_on_a_missing_run(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.characteristics(tmp_path / "values.csv", {}, "X")
+
+
+def test_calibration_mean_keeps_its_noise():
+    model = front_end(pump_current=0.0, stage={"string_noise": 1e-24})
+    errors = [records.zero_calibration(model, "1u", np.random.default_rng(seed)) / 1e6 for seed in range(40)]
+    expected = math.sqrt(1e-24 * 1 / records.SAMPLE_PERIOD / 2 / (2 * records.CALIBRATION_PAIRS["1u"]))
+    assert np.std(errors) == pytest.approx(expected, rel=0.35)

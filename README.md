@@ -132,6 +132,10 @@ Two commands, from a clone:
     make sim     # the typical conversion in both ranges at tt, in about 3 minutes on 2 cores
     make test    # the measurement tests, then signoff run signoff/tia.toml, whole
 
+The datasheet, for integrating the IP, is doc/datasheet.rst. `make records` plays the model's
+chronoamperometry and cyclic-voltammetry records at tt, ss and ff into doc/records (about 10 minutes on 2
+cores, most of it the drawn chopper's pumping).
+
 `make sim` runs each range at five levels (-FS, -FS/2, zero, +FS/2 and +FS) on the schematic netlists,
 each level a chopped run of 300 us from its own operating point. For each range it prints the settled
 output at every level, then the transimpedance (rt_kohm), the worst error against the nominal line
@@ -156,4 +160,5 @@ runs, against a budget of 200 CPU minutes that is not met yet (Verification, CI 
 | model/ | the behavioural model of the front end and its bench (doc/model.rst) |
 | benches/model/ | the model bench's block decks |
 | tests/ | tests of the measurement code and the model, and the planted faults |
-| doc/ | design review, verification and design failures |
+| tools/ | generators of the results tables and of the datasheet's table and curves |
+| doc/ | datasheet, model, layout, design review, verification and design failures |
