@@ -43,13 +43,17 @@ crossings:
 	signoff sim $(BLOCKS) bias_op chopper_ron feedback_ron lowpass_ac class_ab_swing ota_loop points loop \
 		--corner ff_3v0,ss_bcs,ff_wcs,sf,fs -j 2 --out build/crossings | tee build/crossings.log
 
-# The model's records at tt, ss and ff, from its own bench and the drawn chopper's pumping, into doc/records
+# The model's records at tt, ss and ff, from its own bench and the drawn chopper's pumping, and the offset's
+# drift at tt from -20 to 85 C, into doc/records
 records: layout
 	mkdir -p build doc/records
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j 2 --out build/records
 	signoff sim signoff/core.toml chopper_pump --corner tt,ss,ff -j 2 --out build/records_pump
-	$(PYTHON) model/records.py build/records build/records_pump --out doc/records
+	signoff sim signoff/core.toml chopper_pump --corner tt --at temp=-20,85 -j 2 --out build/records_drift
+	signoff sim $(CONFIG) model --corner tt --at temp=-20,85 -j 2 --out build/records_drift_model
+	$(PYTHON) model/records.py build/records build/records_pump --out doc/records \
+		--drift-pumping build/records_drift --drift-model build/records_drift_model
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -295,3 +295,15 @@ def test_calibration_mean_keeps_its_noise():
     errors = [records.zero_calibration(model, "1u", np.random.default_rng(seed)) / 1e6 for seed in range(40)]
     expected = math.sqrt(1e-24 * 1 / records.SAMPLE_PERIOD / 2 / (2 * records.CALIBRATION_PAIRS["1u"]))
     assert np.std(errors) == pytest.approx(expected, rel=0.35)
+
+
+@pytest.mark.parametrize("order", [(1e-10, 3e-10), (3e-10, 1e-10)])
+def test_drift_takes_the_steepest_slope(order):
+    models = {}
+    for temperature, pump in zip((-20.0, 27.0, 85.0), (0.0, *order)):
+        models[temperature] = front_end(pump_current=pump)
+        models[temperature].ranges["10u"] = models[temperature].ranges["1u"]
+    _, offsets, slopes = records.drift(models)
+    assert offsets["1u"][0] == pytest.approx(0.0, abs=1e-18)
+    expected = max(order[0] / 47, abs(order[1] - order[0]) / 58)
+    assert slopes["1u"] == pytest.approx(expected, rel=1e-9)
