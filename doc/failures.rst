@@ -214,6 +214,22 @@ Benches
   through (build/present_offset_1u_ff12, 12 samples). The stop at n1 on the first PH1 rise is marginal
   and moves with the options. Its cause is not found yet.
 
+Model
+-----
+
+- **Both ranges of the string deck ran as the 10 uA range.** ``if $range eq high`` compared a vector
+  named high, which does not exist, so every pass took the else branch. The deck loops over 1 and 0 and
+  names the range in a string variable.
+- **No operating point for the whole circuit in the model bench.** Without the shared starting guesses,
+  gmin and source stepping failed and ngspice fell back to a transient operating point, which gave a
+  negative R_T. The deck now takes benches/nodeset.inc like every whole-circuit bench, and the bench
+  refuses any log with a failed stepping.
+- **Loop gain read 6283.** The follower's DC servo (1 Ohm, 1 MF) still closed the loop at 1 mHz, so the
+  .ac read the servo's own gain. The servo's capacitor is now 1 TF and the gain is read at 0.1 mHz, which
+  gives 7.9e6 at tt.
+- **Zero-input calibration read exactly the offset.** The synthesised noise record had its DC bin set to
+  zero, so the mean of any whole record was zero. Each record is now cut from one four times as long.
+
 Operating conditions
 --------------------
 
