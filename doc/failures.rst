@@ -220,6 +220,34 @@ Benches
   through (build/present_offset_1u_ff12, 12 samples). The stop at n1 on the first PH1 rise is marginal
   and moves with the options. Its cause is not found yet.
 
+Attempts not in this build
+--------------------------
+
+These fixes were made and run on their own branches and were not taken, because each lost a row that this
+build meets. Their run folders are in those branches' worktrees.
+
+- **Slewed range change (third attempt on the RANGE-edge glitch),** branch glitch2. With the single 47 pF
+  kept, the 100 kOhm range's switch gates closed through 10 MOhm and 10 pF and the 1 MOhm path opened only
+  after a lagged copy of them, so R_T fell over tens of microseconds and the loop followed. The row read
+  11.62 mV at tt and 6.38 mV at ss, with settling of 372.9 and 550.3 us (``signoff sim signoff/tia.toml
+  rangestep --corner tt -j 1 --out build/glitch2_tt``, and ss). The handover first tripped in mid-slew and
+  kicked the loop again, and with the delayed handover one-edge decks stopped with every node NaN until
+  every gate line went through 10 MOhm. The full bench at ff still stopped that way at 1.709 ms, 209 us
+  after the change into the 10 uA range at +FS/2 (build/glitch2_ff), so rangestep_settle, met at every
+  corner here, would have lost ff.
+- **Latched input chopper,** branch offset. The chopper held its phase through the clock gap on its own
+  NOR latch, and every deck that solves an operating point with it gave the latch nodes by .nodeset. The
+  gap row read -0.317 to 0.361 nA at ff over 10 samples (build/gap_ff_nodeset10), offset_10u -0.313 to
+  0.364 nA (10 samples) and offset_1u ran all 12 samples at ff, sample 3 included (build/off1_ff12).
+  The noise bench's series cell at ss then needed WE, the cell node, ca and cb given as well. In the core
+  configuration, chopper_pump stopped with 'timestep too small' at ff at 19.89 us, a PH2 fall
+  (build/signoff/core_nodeset_run1), while a scratch copy without the latch's guesses ran through, so the
+  stop is marginal. The staircases, sine, loop, power-up, overload and range change were not run on it.
+- **Cascode decoupling,** on the same branch. Kit MOS capacitors on the OTA's casn (nmosHV 56 by 5 um) and
+  casp (pmosHV 50 by 5 um), drawn with DRC clean and LVS matching, let chopper_pump through at ff
+  (0.108 nA) but it stopped the same way at ss at 39.89 us (build/signoff/core_decap_run2). Like the bias
+  gate-line capacitors, they moved the stop rather than curing it.
+
 Model
 -----
 
