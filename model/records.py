@@ -229,20 +229,19 @@ def drift(models):
     return temperatures, offsets, slopes
 
 
-def write_drift(arguments, cases):
-    pumping = pumping_currents(arguments.drift_pumping)
-    pumping.update({f"tt temp={27.0}": pumping_currents(arguments.pumping)["tt"]})
-    models = {}
-    for where, current in pumping.items():
+def write_drift(arguments):
+    if not (arguments.drift_pumping and arguments.drift_model):
+        raise SystemExit("records: the drift needs both --drift-pumping and --drift-model")
+    typical = load(arguments.runs / "spec" / "model" / "tt" / "parameters.json")
+    typical.pump_current = pumping_currents(arguments.pumping)["tt"]
+    models = {round(typical.temperature - 273.15, 6): typical}
+    for where, current in pumping_currents(arguments.drift_pumping).items():
         match = re.fullmatch(r"tt temp=(-?[\d.]+)", where)
         if not match:
             continue
-        temperature = float(match.group(1))
-        folder = "tt" if temperature == 27.0 else f"tt_temp_{temperature}"
-        source = arguments.runs if folder == "tt" else arguments.drift_model
-        model = load(source / "spec" / "model" / folder / "parameters.json")
+        model = load(arguments.drift_model / "spec" / "model" / f"tt_temp_{match.group(1)}" / "parameters.json")
         model.pump_current = current
-        models[temperature] = model
+        models[float(match.group(1))] = model
     if len(models) < 2:
         raise SystemExit("records: the drift needs chopper_pump at two temperatures or more")
     temperatures, offsets, slopes = drift(models)
@@ -286,7 +285,7 @@ def main(argv=None):
         writer.writeheader()
         writer.writerows(rows)
     if arguments.drift_pumping or arguments.drift_model:
-        write_drift(arguments, cases)
+        write_drift(arguments)
     return 0
 
 
