@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 RANGES = {"1u": ("high", 1e-6), "10u": ("low", 10e-6)}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-# The whole circuit takes the shared starting guesses of the benches
-EXTRA = {"transimpedance": ["nodeset.inc"]}
+# The whole circuit takes the shared starting guesses of the benches, the chopped run their numerics
+EXTRA = {"transimpedance": ["nodeset.inc"], "residual": ["transient.inc"]}
 
 # A singular first Newton step is normal here, since gmin stepping follows it
 FAILURES = ("Error", "error:", "Timestep too small", "aborted", "checkvalid", "stepping failed", "no convergence")
@@ -131,11 +131,12 @@ def fit_front_end(folder, figures, temperature):
                                                                     need(figures, f"string_hot_{suffix}"), 10))
 
     frequency, density = read_table(folder / "amplifier_noise.txt", 2)
-    floor = float(np.interp(np.log10(CHOP_HZ), np.log10(frequency), density**2))
+    floor = fit.at_frequency(frequency, density**2, CHOP_HZ)
     frequency, density = read_table(folder / "lowpass_noise.txt", 2)
     lowpass_white, lowpass_flicker = fit.white_and_flicker(frequency, density**2)
     return FrontEnd(temperature=temperature, loop_gain=need(figures, "loop_gain"), ota_floor=floor,
-                    prechop_offset=need(figures, "prechop_offset"), lowpass_noise=lowpass_white,
+                    prechop_offset=need(figures, "prechop_offset"),
+                    residual_offset=need(figures, "residual_offset"), lowpass_noise=lowpass_white,
                     lowpass_flicker=lowpass_flicker, lowpass_at_chop=need(figures, "lowpass_at_chop"),
                     ranges=ranges)
 
@@ -173,7 +174,7 @@ def main(argv=None):
         start_file(folder)
         top = top_level(folder)
         figures = {}
-        for name in ("string", "feedback_noise", "amplifier", "lowpass", "transimpedance"):
+        for name in ("string", "feedback_noise", "amplifier", "residual", "lowpass", "transimpedance"):
             figures.update(simulate(name, folder, header, netlist, top, temperature))
         model = fit_front_end(folder, figures, temperature)
         errors = agreement(model, figures)
@@ -187,6 +188,7 @@ def main(argv=None):
         print(f"rt_err_{name}_pct = {errors[name]:.6f}")
         print(f"noise_{name}_pa = {model.input_noise_rms(name) * 1e12:.4f}")
         print(f"ripple_{name}_mv = {model.ripple_pp(name) * 1e3:.4f}")
+    print(f"residual_offset_uv = {model.residual_offset * 1e6:.4f}")
     print(f"dr_db = {model.dynamic_range_db('1u'):.3f}")
     return 0
 

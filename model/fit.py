@@ -64,3 +64,13 @@ def temperature_coefficient(first, second, delta):
     if delta == 0 or first == 0 or not np.isfinite(first) or not np.isfinite(second):
         raise FitError("no temperature step to fit")
     return (second / first - 1) / delta
+
+
+def at_frequency(frequency, density, target):
+    """A spectrum's value at target, interpolated in log frequency between the points either side."""
+    frequency, density = _clean(frequency, density, least=2)
+    if np.any(np.diff(frequency) <= 0):
+        raise FitError("frequencies do not rise")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise FitError(f"{target:g} Hz lies outside the spectrum's {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(np.log10(target), np.log10(frequency), density))

@@ -31,6 +31,7 @@ class FrontEnd:
     loop_gain: float        # OTA and output stage at DC, V/V
     ota_floor: float        # V^2/Hz, input noise at the chopping frequency, left white by chopping
     prechop_offset: float   # V, OTA and output stage unchopped, phase 1
+    residual_offset: float  # V, what chopping leaves of it, oa less VCM as a follower with the cell on WE
     lowpass_noise: float    # V^2/Hz at OUT, white part of the low-pass resistors
     lowpass_flicker: float  # V^2 at OUT, their 1/f part at 1 Hz
     lowpass_at_chop: float  # |H| of the low-pass at the chopping frequency
@@ -67,11 +68,17 @@ class FrontEnd:
     # OFFSET
 
     def offset_current(self, name):
-        """Input-referred offset before calibration. Current that the chopper and the switches push into
-        WE reaches the cell without passing the string, so it reads with the opposite sign."""
+        """Input-referred offset before calibration, with no current in the cell: the residual offset
+        voltage over R_T, less the current that the chopper and the switches push into WE, which the
+        string need not supply and so reads with the opposite sign."""
         if self.pump_current is None:
             raise ValueError("the chopper's pumping has not been simulated")
-        return -(self.pump_current + self.ranges[name].leakage)
+        return self.residual_offset / self.transimpedance(name) - (self.pump_current + self.ranges[name].leakage)
+
+    def offset_with_cell(self, name):
+        """The same with the specification's Randles cell on WE: WE sits the residual offset voltage from
+        VCM, which drives its own current through the cell's DC path. This is what the offset rows see."""
+        return self.offset_current(name) + self.residual_offset / (CELL_RS + CELL_RCT)
 
     def ripple_pp(self, name):
         """Chopper ripple at OUT: the pre-chop offset times the noise gain at f_chop, through the low-pass."""

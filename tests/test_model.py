@@ -15,7 +15,8 @@ def front_end(resistance=1e6, loop_gain=1e12, string=None, **changes):
     stage = dict(full_scale=1e-6, string=string or (0.0, resistance, 0.0, 0.0), force_ohm=1e3,
                  feedback_cap=47e-12, string_noise=0.0, string_flicker=0.0, temp_coeff=-2300e-6, leakage=0.0)
     stage.update(changes.pop("stage", {}))
-    values = dict(temperature=0.0, loop_gain=loop_gain, ota_floor=0.0, prechop_offset=0.0, lowpass_noise=0.0,
+    values = dict(temperature=0.0, loop_gain=loop_gain, ota_floor=0.0, prechop_offset=0.0, residual_offset=0.0,
+                  lowpass_noise=0.0,
                   lowpass_flicker=0.0, lowpass_at_chop=0.01, ranges={"1u": Range(**stage)})
     values.update(changes)
     return FrontEnd(**values)
@@ -51,12 +52,41 @@ def test_linearity_error_of_a_cubic():
     assert model.linearity_error("1u", 1e-6) == pytest.approx(expected, rel=1e-9)
 
 
+def test_value_at_a_frequency_interpolates_in_log_frequency():
+    frequency = [1e4, 1e5, 1e6]
+    assert fit.at_frequency(frequency, [4.0, 2.0, 1.0], 1e5) == pytest.approx(2.0)
+    assert fit.at_frequency(frequency, [4.0, 2.0, 1.0], 10**4.5) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("top", [5e4, 9.9e4])
+def test_value_at_a_frequency_outside_the_spectrum_fails(top):
+    with pytest.raises(fit.FitError):
+        fit.at_frequency([1e3, top], [1.0, 1.0], CHOP_HZ)
+
+
+def test_value_at_a_frequency_needs_rising_frequencies():
+    with pytest.raises(fit.FitError):
+        fit.at_frequency([1e6, 1e3], [1.0, 1.0], CHOP_HZ)
+
+
 # OFFSET AND RIPPLE
 
 @pytest.mark.parametrize("pump, leakage", [(1e-9, 0.2e-9), (0.2e-9, 1e-9), (-1e-9, 0.0)])
 def test_offset_is_minus_what_enters_we(pump, leakage):
     model = front_end(pump_current=pump, stage={"leakage": leakage})
     assert model.offset_current("1u") == pytest.approx(-(pump + leakage), abs=1e-15)
+
+
+@pytest.mark.parametrize("resistance, residual", [(1e6, 20e-6), (1e5, 20e-6), (1e6, -5e-6)])
+def test_residual_voltage_reads_over_the_transimpedance(resistance, residual):
+    model = front_end(resistance, residual_offset=residual, pump_current=0.1e-9)
+    assert model.offset_current("1u") == pytest.approx(residual / resistance - 0.1e-9, abs=1e-16)
+
+
+def test_residual_voltage_drives_the_cell_as_well():
+    model = front_end(1e5, residual_offset=20e-6, pump_current=0.0)
+    extra = model.offset_with_cell("1u") - model.offset_current("1u")
+    assert extra == pytest.approx(20e-6 / 1.001e6, rel=1e-9)
 
 
 def test_offset_needs_the_pumping_run():
@@ -239,6 +269,11 @@ def test_host_range_hysteresis(name, estimate, expected):
     assert records.next_range(name, estimate) == expected
 
 
+@pytest.mark.parametrize("name, estimate", [("1u", 0.95e-6), ("10u", 0.5e-6)])
+def test_host_keeps_its_range_on_a_dropped_pair(name, estimate):
+    assert records.next_range(name, estimate, settled=False) == name
+
+
 def test_zero_calibration_removes_the_offset():
     model = front_end(pump_current=2e-9, stage={"leakage": 0.5e-9})
     generator = np.random.default_rng(1)
@@ -295,6 +330,14 @@ def test_calibration_mean_keeps_its_noise():
     errors = [records.zero_calibration(model, "1u", np.random.default_rng(seed)) / 1e6 for seed in range(40)]
     expected = math.sqrt(1e-24 * 1 / records.SAMPLE_PERIOD / 2 / (2 * records.CALIBRATION_PAIRS["1u"]))
     assert np.std(errors) == pytest.approx(expected, rel=0.35)
+
+
+@pytest.mark.parametrize("density", [1e-24, 4e-24])
+def test_calibration_rms_is_the_noise_over_the_root_of_the_samples(density):
+    model = front_end(pump_current=1e-9, residual_offset=30e-6, stage={"string_noise": density})
+    expected = math.sqrt(density / records.SAMPLE_PERIOD / 2 / (2 * records.CALIBRATION_PAIRS["1u"]))
+    rms = records.calibration_rms(model, "1u", np.random.default_rng(3))
+    assert rms == pytest.approx(expected, rel=0.15)
 
 
 @pytest.mark.parametrize("order", [(1e-10, 3e-10), (3e-10, 1e-10)])
