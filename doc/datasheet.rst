@@ -101,9 +101,10 @@ holds the charge that the ADC's capacitor takes at each acquisition, and with 2 
 sample stays within 0.05 % FS of OUT whether the ADC's capacitor starts from VDD or from VSS (rows
 sampler_1u and sampler_10u below). A larger sampling capacitor or a shorter acquisition is not covered.
 
-After a RANGE edge the host should drop the pairs of the next millisecond (row rangestep_settle). A host
-that changes range at 0.9 uA going up and 0.8 uA going down keeps a hysteresis of one tenth of the 1 uA
-range, which is how the cyclic-voltammetry record below is taken.
+After a RANGE edge the host should drop the pairs of the next millisecond (row rangestep_settle) and take
+no range decision on them, since an unsettled pair could cross the hysteresis and send the range back. A
+host that changes range at 0.9 uA going up and 0.8 uA going down keeps a hysteresis of one tenth of the
+1 uA range, which is how the cyclic-voltammetry record below is taken.
 
 Electrical characteristics
 --------------------------
@@ -391,7 +392,8 @@ Records
 
 ``make records`` runs the model bench and the drawn chopper's pumping at tt, ss and ff and plays two
 records through the model as the host would take them, with the model's noise (1/f included, from the
-fixed seed in tests/cases/records.toml), offset and ripple. The host converts each pair with the corner's
+fixed seed in tests/cases/records.toml), offset and ripple (the model's ripple is far below the
+circuit's, Model, Offset and ripple, and the pairs cancel either). The host converts each pair with the corner's
 own R_T, so the records show what the zero-input calibration leaves, not the gain error.
 
 - Chronoamperometry: a potential step whose Cottrell current falls from 0.95 uA at the first sample over
@@ -401,7 +403,8 @@ own R_T, so the records show what the zero-input calibration leaves, not the gai
 
 doc/records/records.csv holds each record's summary, and doc/records/records_tt.png (and _ss, _ff) its
 plots. From the model bench at tt, ss and ff (build/records) and chopper_pump of signoff/core.toml at the
-same corners (build/records_pump, 0.073, 0.039 and 0.109 nA), both run on commit db92659:
+same corners (build/records_pump, 0.073, 0.039 and 0.109 nA), both run by ``make records`` on commit
+5fa7728:
 
 .. list-table::
    :header-rows: 1
@@ -411,9 +414,9 @@ same corners (build/records_pump, 0.073, 0.039 and 0.109 nA), both run on commit
      - ss
      - ff
    * - Chronoamperometry, error of the pair means in the last 10 s before calibration (nA)
-     - -0.0733
-     - -0.0391
-     - -0.1245
+     - -0.0526
+     - -0.0256
+     - -0.0879
    * - The same after calibration (nA)
      - -0.0002
      - -0.0002
@@ -434,14 +437,14 @@ same corners (build/records_pump, 0.073, 0.039 and 0.109 nA), both run on commit
      - 4
      - 4
      - 4
-   * - Calibration error, 1 uA range (pA)
-     - 0.27
-     - 0.23
-     - 0.34
-   * - Calibration error, 10 uA range (pA)
-     - -1.06
-     - -0.82
-     - -1.44
+   * - Calibration error, 1 uA range, rms of 200 calibrations (pA)
+     - 0.31
+     - 0.26
+     - 0.39
+   * - Calibration error, 10 uA range, rms of 200 calibrations (pA)
+     - 0.87
+     - 0.67
+     - 1.18
 
 The finite-difference couple peaks at 3.962 uA against the Randles-Sevcik 4 uA, since its grid is coarse,
 and the records' errors are taken against the current that the cell gives, not against 4 uA.
@@ -463,11 +466,20 @@ The host calibrates each range once after power-up and again whenever the temper
    in that range before scaling by R_T.
 
 What remains comes from the model at tt, ss and ff (``make records``, table above). The calibration's own
-error is the pair noise over the square root of the pairs averaged, 0.23 to 0.34 pA in the 1 uA range and
-0.8 to 1.4 pA in the 10 uA range. The offset that it removes is the current that the chopper pumps and
-the switches leak into WE, read with its sign reversed, 0.04 to 0.12 nA over the corners without mismatch.
-With mismatch the transistors give up to 0.73 nA in the 10 uA range (mean plus 3 sigma, runs V5 and V6). The
-offset moves by at most 0.27 pA/K in either range at tt between -20 and 85 C (doc/records/drift.csv, from
+error is its noise, given as the rms over 200 independent calibrations of the model: 0.26 to 0.39 pA in
+the 1 uA range and 0.67 to 1.18 pA in the 10 uA range. It is less than the pair noise over the root of the
+pairs averaged, because most of the pair noise lies at frequencies that the long mean removes. The offset
+that it removes is the residual offset voltage that chopping leaves (18.7 to 24.0 uV over the corners)
+over R_T, less the current that the chopper pumps and the switches leak into WE: -0.026 to -0.088 nA in
+the 1 uA range and 0.095 to 0.249 nA in the 10 uA range over the corners without mismatch (Model, Offset
+and ripple, which holds these figures against the offset rows). With mismatch the transistors give up to
+0.73 nA in the 10 uA range (mean plus 3 sigma, runs V5 and V6). The offset moves by at most 0.29 pA/K in
+the 1 uA range and 0.50 pA/K in the 10 uA range at tt between -20 and 85 C (doc/records/drift.csv, from
 chopper_pump at -20 and 85 C in build/records_drift and the model bench at the same temperatures in
-build/records_drift_model), so a change of 10 K after calibration leaves under 3 pA. That drift is without
-mismatch, and the pumping of a mismatched chopper may drift more.
+build/records_drift_model), so a change of 10 K after calibration leaves under 5 pA. That drift is without
+mismatch, and the offset of a mismatched chopper may drift more.
+
+With the cell connected, WE sits the residual offset voltage from VCM, about 21 uV at tt, which drives
+that voltage over the cell's DC resistance through the cell (0.021 nA for the specification's Randles
+cell). That current flows in the cell and is read correctly; the calibration, taken with the cell open,
+does not remove it, and an electrochemical measurement sees it as a potential error of about 21 uV.

@@ -6,7 +6,10 @@ and the plan and working concrete cases through them. The table keeps every find
 it and what shows it here. R1 to R8 are from the first review; S1 to S3 are from the second, which came
 with the first whole circuit. T1 to T12 and P1 to P3 are from a review of that circuit with runs at every
 corner. P1 to P3 give the reasons for the limits of the project rows that hold R2,
-S2 and R7. Runs are named as in the Verification document.
+S2 and R7. M1 to M8 are from a review of the model, its parameter extraction and the zero-input
+calibration procedure, made by reading model/, benches/model/ and the Datasheet's calibration section
+for failing cases and holding the model's figures against the whole circuit's runs. Runs are named as in
+the Verification document.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +221,70 @@ S2 and R7. Runs are named as in the Verification document.
      - A latched input chopper with the OTA's tracks reordered meets the row (-0.32 to 0.36 nA, 10 samples)
        but left the follower bench without an operating point at ss. Open.
      - offset_gap_10u (project row, open)
+   * - M1
+     - The model's offset had no term for the offset voltage that chopping leaves. It read minus the
+       pumped current, -0.073 nA in both ranges at tt, where the 30 samples of offset_10u averaged
+       +0.141 nA in run V6: the wrong sign, and half the size.
+     - serious
+     - A chopped follower deck (benches/model/residual.inc) gives the residual offset voltage, 18.7 to
+       24.0 uV over the corners. The offset is that voltage over R_T less the pumped and leaked current,
+       and the voltage also drives its own current through a cell's DC path. The model now agrees with the
+       mean of the offset rows to within 0.015 nA at tt, 0.03 nA at ss and 0.09 nA at ff (Model, Offset
+       and ripple).
+     - tests/test_model.py; the offset comparison in the Model document, from make records and run V6
+   * - M2
+     - The same follower with nothing on WE read 28.7 uV at tt, 40 % above the residual with the cell:
+       the input switches' charge meets the electrode's 1 nF double layer in the whole circuit, and the
+       output stage's impedance in a bare follower.
+     - moderate
+     - The residual deck puts the specification's Randles cell on WE (20.7, 18.7 and 24.0 uV at tt, ss and
+       ff). The offset rows' two ranges give 17.7, 12.2 and 28.2 uV (Model, Offset and ripple), so a
+       difference of up to 0.09 nA stays as the stated agreement.
+     - the offset comparison in the Model document
+   * - M3
+     - The model's chopper ripple, the pre-chop offset times the noise gain through the low-pass, reads
+       0.3 uV at OUT at tt, where the offset rows' ripple_mvpp has a median of 0.07 mV (0.24 mV at ff, run
+       V6): what reaches OUT is the clock-edge charge through the low-pass and the mismatch offsets, not
+       the nominal square wave.
+     - moderate
+     - The model's ripple is not given as a figure. The datasheet takes the ripple from the rows, and the
+       records' pairs cancel an alternating ripple of any size.
+     - ripple_1u and ripple_10u (stretch rows, on the open items); pair_1u and pair_10u
+   * - M4
+     - The OTA's noise at 100 kHz was interpolated with numpy's interp, which returns the end value for a
+       frequency outside the spectrum, so a deck that stopped short of 100 kHz would pass a wrong floor.
+     - minor
+     - The fit refuses a frequency outside the spectrum and frequencies that do not rise.
+     - tests/test_model.py
+   * - M5
+     - The calibration's error in the Datasheet was one draw of the noise (0.27 pA at tt), and the text
+       said it was the pair noise over the root of the pairs averaged, which is about 0.48 pA there.
+     - moderate
+     - The records give the rms error of the stored zero over 200 independent calibrations, tested on
+       white noise of two densities against that formula.
+     - tests/test_model.py; doc/records/records.csv from make records
+   * - M6
+     - The host's range rule acted on every pair, including those it drops in the first millisecond after
+       a RANGE edge. In the circuit such a pair is not settled (rangestep_settle reads up to 510 us), and
+       its error could cross the 0.1 uA hysteresis and send the range back.
+     - moderate
+     - The host takes no range decision on a dropped pair, in the records and in the Datasheet.
+     - tests/test_model.py
+   * - M7
+     - The calibration with the cell open does not see the current that the residual offset voltage drives
+       through a connected cell's DC path (0.021 nA for the specification's cell at tt), and the model's
+       offset and drift are without mismatch, while the offset rows reach 0.73 nA with it.
+     - minor
+     - Stated in the Datasheet: that current flows in the cell, from a potential error of about 21 uV, and
+       is read correctly; the calibration removes the mismatch offset as it stands, and the drift of a
+       mismatched chopper was not run.
+     - the Datasheet's calibration section
+   * - M8
+     - The bench took VCM, against which the string's sense voltage is fitted, from an environment
+       variable with a typed default of 1.5 V, so a corner at another VCM would have put the difference
+       into s0 and so into the records' offset.
+     - minor
+     - The string deck echoes the corner's VCM and the bench takes it from there; the bench fails when it
+       is missing. The parameters at tt were the same to the last digit (build/res3_tt against
+       build/res2_tt).
+     - the model bench at every corner in CI

@@ -263,6 +263,16 @@ Model
   gives 7.9e6 at tt.
 - **Zero-input calibration read exactly the offset.** The synthesised noise record had its DC bin set to
   zero, so the mean of any whole record was zero. Each record is now cut from one four times as long.
+- **Offset of the wrong sign in the 10 uA range.** The model took the offset as minus the pumped current
+  alone (-0.073 nA at tt), where offset_10u averaged +0.141 nA: the residual offset voltage that
+  chopping leaves was missing. A chopped follower deck now gives it (20.7 uV at tt), read over R_T.
+- **Residual offset 40 % high in a bare follower.** With nothing on WE the follower read 28.7 uV at tt;
+  with the specification's Randles cell on WE it reads 20.7 uV, since the input switches' charge meets the
+  double layer in the whole circuit. The deck carries the cell.
+- **Pumped current not readable at the chopped benches' tolerances.** With the cell on WE, the follower
+  read -0.25 nA into the cell, where 20.7 uV across its 1 MOhm gives +0.02 nA: at abstol 100 pA a
+  sub-nanoampere source current is not a figure. The deck reads the
+  residual as a voltage only, and the pumping stays with chopper_pump and its tolerances of its own.
 
 Operating conditions
 --------------------

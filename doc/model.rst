@@ -14,12 +14,17 @@ corner. The loop holds WE at VCM less the error (V_string + R_force I) / A0, whe
 OTA with its output stage and R_force the force switch. R_T is taken between +FS/2 and -FS/2, so s2 cancels
 and s3 stays. The string's temperature coefficient scales s1.
 
-Offset. Current that the chopper pumps and the switches leak into WE reaches the cell without passing the
-string, so the input-referred offset is minus their sum.
+Offset. The OTA's offset voltage as chopping leaves it, V_res, holds WE that far from VCM and appears at
+OUT, so it reads as V_res / R_T. Current that the chopper pumps and the switches leak into WE reaches the
+cell without passing the string, so it reads with the opposite sign. With no current in the cell, as in
+the zero-input calibration, the input-referred offset is V_res / R_T - (I_pump + I_leak). With a cell on
+WE, V_res also drives V_res / (Rs + Rct) through the cell's DC path, which the offset rows see.
 
 Ripple. The pre-chop offset of the OTA and output stage appears at oa as a square wave of twice its value
 times the noise gain at 100 kHz, |1 + Z_f Y_cell|, with Z_f the string in parallel with C_f. The low-pass's
 gain at 100 kHz takes it to OUT.
+This term is far below what the circuit shows at OUT (see Offset and ripple below), so the model's ripple
+is not given as a figure.
 
 Noise, referred to the input, as a density in A^2/Hz:
 
@@ -57,6 +62,10 @@ benches/model/ that the bench puts behind the header.
      - bias, OTA and output stage as a follower through a DC servo, static phase 1: .op, .ac at 0.1 mHz,
        .noise
      - pre-chop offset, A0, noise at 100 kHz
+   * - residual
+     - bias, OTA, output stage and the running chopper as a follower of VCM with the specification's
+       Randles cell on WE, 100 us of transient, the mean of oa less VCM over the last five periods
+     - V_res
    * - lowpass
      - .ac and .noise of the low-pass with the sampler's 2 pF
      - gain at 100 kHz, resistor noise (white, 1/f)
@@ -70,7 +79,9 @@ non-zero on any ngspice error, stopped analysis or missing figure, and writes th
 parameters.json in its run folder.
 
 The chopper's pumping is not simulated in the model bench. Its row on the drawn chopper (chopper_pump in
-signoff/core.toml) takes five minutes a corner, and the offset term waits for the records, which will run it.
+signoff/core.toml) takes five minutes a corner, with tolerances far tighter than the chopped benches', and
+the records run it. The residual deck reads only a voltage: at the chopped benches' abstol of 100 pA its
+source currents are not figures (Design failures, Model).
 
 Agreement
 ---------
@@ -115,4 +126,68 @@ string and the loop gain is 7.9e6 at tt. The planted fault that feeds the low-pa
 switch (1.17 kOhm at tt) into the whole circuit's R_T, and read -0.121 % in the 1 uA range and -1.204 % in
 the 10 uA range at tt (the same bench at tt on a copy of the project with the fault's patch applied), so
 model_10u catches it. Each model run
-takes about 30 CPU seconds.
+takes about 55 CPU seconds, 38 of them in the residual deck (build/res2_tt, 53 s at tt).
+
+Offset and ripple
+~~~~~~~~~~~~~~~~~
+
+The model's offset with the specification's cell on WE (offset_1u_na and offset_10u_na in
+doc/records/records.csv, from ``make records`` on commit 5fa7728: the model bench at each corner in
+build/records and chopper_pump in build/records_pump) is held against the offset rows of run V6: the mean
+of the 30 mismatch samples (29 at ff in the 1 uA range, where sample 3 stops) with its standard error,
+read from each sample's post.log. The offset rows' two ranges also give the residual voltage and the
+pumped current that the whole circuit shows, if both ranges share them: their difference is
+V_res (1/R_10u - 1/R_1u).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_res, deck (uV)
+     - V_res, rows (uV)
+     - I_pump, chopper_pump (nA)
+     - I_pump, rows (nA)
+     - 1 uA model (nA)
+     - 1 uA rows (nA)
+     - 10 uA model (nA)
+     - 10 uA rows (nA)
+   * - tt
+     - 20.7
+     - 17.7
+     - 0.073
+     - 0.053
+     - -0.032
+     - -0.018 +- 0.005
+     - 0.154
+     - 0.141 +- 0.016
+   * - ss
+     - 18.7
+     - 12.2
+     - 0.039
+     - -0.001
+     - -0.007
+     - 0.022 +- 0.016
+     - 0.114
+     - 0.101 +- 0.013
+   * - ff
+     - 24.0
+     - 28.2
+     - 0.109
+     - 0.097
+     - -0.056
+     - -0.026 +- 0.005
+     - 0.273
+     - 0.362 +- 0.022
+
+The model is within 0.015 nA of the rows at tt, 0.03 nA at ss and 0.09 nA at ff, against a limit of 1 nA.
+The open-loop chopper_pump reads 0.01 to 0.04 nA more pumping than the closed loop shows. Before the
+residual deck, the model read minus the pumping alone, -0.073 nA in both ranges at tt (Design failures,
+Model).
+
+The model's ripple term, the nominal pre-chop offset (0.84 mV at tt) as a square wave through the noise
+gain and the low-pass, gives 0.3 uV at OUT at tt and 2.6 uV at ff (build/res2_tt and build/res2_ff). The
+offset rows' ripple_mvpp in run V6 has medians of 0.069 mV (1 uA) and 0.073 mV (10 uA) at tt and 0.21 and
+0.24 mV at ff: what reaches OUT is the clock-edge charge through the low-pass and the mismatch offsets. The
+model's ripple is therefore not given as a figure, and the records' pairs cancel an alternating ripple of
+any size.
+

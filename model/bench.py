@@ -116,7 +116,7 @@ def fit_front_end(folder, figures, temperature):
     ranges = {}
     for name, (suffix, full_scale) in RANGES.items():
         _, current, sense, oa, top = read_table(folder / f"string_{suffix}.txt", 5)
-        vcm = float(os.environ.get("SIGNOFF_VCM", "1.5"))
+        vcm = need(figures, "vcm")
         string = fit.string_polynomial(current, sense - vcm)
         force = np.polynomial.polynomial.polyfit(current, oa - top, 1)[1]
         frequency, density = read_table(folder / f"feedback_noise_{suffix}.txt", 2)

@@ -18,6 +18,8 @@ voa oa 0 {vcm}
 .control
 set wr_singlescale
 set wr_vecnames
+* the corner's VCM, against which the sense voltage is taken
+echo "vcm = $&vcm"
 foreach select 1 0
   if $select eq 1
     set range = high
