@@ -134,189 +134,203 @@ chopping frequency stands in for what the chopped amplifier leaves.
      - 9.559
      - kHz
      - at least 1
-     - extracted, run V6
+     - extracted, run V7
    * - -3 dB bandwidth at OUT, +-1 uA range, Randles cell
      - 1.818
      - 2.816
      - 4.855
      - kHz
      - at least 1
-     - extracted, run V6
+     - extracted, run V7
    * - Dynamic range, +-1 uA range, 0.01 Hz to 1 kHz, from the model
      - 97.86
      - 99.56
      - 100.8
      - dB
      - at least 95
-     - extracted, run V6
+     - extracted, run V7
    * - 21-step chopped sweep, +-10 uA: worst error against VCM + I x 100 kOhm
      - 0.028
      - 0.028
      - 0.028
      - % FS
      - at most 0.5
-     - extracted, run V6
+     - extracted, run V7
    * - 21-step chopped sweep, +-1 uA: worst error against VCM + I x 1 MOhm
      - 0.026
      - 0.026
      - 0.026
      - % FS
      - at most 0.5
-     - extracted, run V6
+     - extracted, run V7
    * - Deviation from the best-fit line, +-10 uA, 21 chopped steps
      - 0.01218
      - 0.01218
      - 0.02678
      - % FS
      - at most 0.1
-     - extracted, run V6
+     - extracted, run V7
    * - Deviation from the best-fit line, +-1 uA, 21 chopped steps
      - 0.01343
      - 0.01343
      - 0.02783
      - % FS
      - at most 0.1
-     - extracted, run V6
+     - extracted, run V7
    * - Model transimpedance against the transistors, +-10 uA range
      - -0.000525
      - -0.000525
      - 0.00039
      - %
      - at least -0.5, at most 0.5
-     - extracted, run V6
+     - extracted, run V7
    * - Model transimpedance against the transistors, +-1 uA range
      - -0.000492
      - -0.000492
      - -0.000283
      - %
      - at least -0.5, at most 0.5
-     - extracted, run V6
+     - extracted, run V7
    * - Input-referred current noise, 0.01 Hz to 1 kHz, +-1 uA range, worse Randles case (estimate from .noise, OTA floor taken at 100 kHz)
      - 6.622
      - 7.608
      - 9.213
      - pA rms
      - at most 25
-     - extracted, run V6
+     - extracted, run V7
    * - Step of oa at a clock edge, on 10 ns means, zero input, +-10 uA
      - 0.8571
      - 2.83
      - 4.86
      - mV
      - at most 20
-     - extracted, run V6
+     - extracted, run V7
    * - Step of oa at a clock edge, on 10 ns means, with a 1 us gap between the host's clock phases, +-10 uA
      - 1.461
      - 
      - 4.095
      - mV
      - at most 20
-     - extracted, run V6
+     - extracted, run V7
    * - Input-referred offset current, +-10 uA range, mean +- 3 sigma, before calibration
      - -0.1202
      - 
      - 0.7252
      - nA
      - at least -1, at most 1
-     - extracted, run V6
+     - extracted, run V7
    * - Input-referred offset, +-10 uA range, with a 1 us gap between the host's clock phases
      - 1.006
      - 
      - 1.816
      - nA
      - at least -1, at most 1
-     - extracted, run V6
+     - extracted, run V7
    * - Held samples back within 0.1% FS of the settled zero-input value after +2 FS and -2 FS in each range
      - 407
      - 407
      - 662
      - us
      - at most 1000
-     - extracted, run V6
+     - extracted, run V7
    * - Chopper ripple left in the mean of two ADC samples half a chopping period apart, input-referred, +-10 uA
      - 0.0007244
      - 0.004884
      - 0.03767
      - nA
      - at most 0.1
-     - extracted, run V6
+     - extracted, run V7
    * - Held samples within 0.1% FS of their settled value after VDD reaches 90%, zero input, 10 us and 1 ms ramps
      - 498
      - 753
      - 1008
      - us
      - at most 2000
-     - extracted, run V6
+     - extracted, run V7
+   * - Excursion of oa beyond its levels before and after a RANGE edge, one-period means, at +FS/2, zero and -FS/2
+     - 15.93
+     - 23.11
+     - 23.11
+     - mV
+     - at most 20
+     - extracted, run V7
+   * - Settling of OUT to 0.1% of the new range's full scale after a RANGE edge, at +FS/2, zero and -FS/2
+     - 193.5
+     - 330.2
+     - 509.5
+     - us
+     - at most 1000
+     - extracted, run V7
    * - Ratio of the two transimpedances against 10, every sample
      - -0.2124
      - -0.03223
      - 0.1175
      - %
      - at least -0.5, at most 0.5
-     - extracted, run V6
+     - extracted, run V7
    * - Chopper ripple at OUT, peak to peak, +-10 uA range
      - 0.0116
      - 0.1046
      - 1.265
      - mV
      - at most 1
-     - extracted, run V6
+     - extracted, run V7
    * - Held-sample error of the host ADC, 2 pF reset to VDD and VSS on alternate levels, 200 us acquisition, +-10 uA
      - 0.002583
      - 0.002583
      - 0.02081
      - % FS
      - at most 0.05
-     - extracted, run V6
+     - extracted, run V7
    * - Held-sample error of the host ADC, 2 pF reset to VDD and VSS on alternate levels, 200 us acquisition, +-1 uA
      - 0.003908
      - 0.003908
      - 0.02204
      - % FS
      - at most 0.05
-     - extracted, run V6
+     - extracted, run V7
    * - 1 kHz full-scale sine, +-10 uA, chopped: amplitude against the run's own DC transimpedance
      - -0.3481
      - -0.1654
      - -0.06682
      - dB
      - at least -3, at most 1
-     - extracted, run V6
+     - extracted, run V7
    * - 1 kHz full-scale sine, +-1 uA, chopped: amplitude against the run's own DC transimpedance
      - -1.073
      - -0.4922
      - -0.1775
      - dB
      - at least -3, at most 1
-     - extracted, run V6
+     - extracted, run V7
    * - TIA loop phase margin, worst of both ranges, both chopper phases, shunt and series Randles cell
      - 71.18
      - 72.22
      - 72.22
      - deg
      - at least 50
-     - extracted, run V6
+     - extracted, run V7
    * - Settled bias current against its typical design value, after power-up
      - 0.7105
      - 0.9281
      - 1.201
      - 
      - at least 0.5, at most 2
-     - extracted, run V6
+     - extracted, run V7
    * - Bias settled to 2% after VDD reaches 90%, 10 us and 1 ms ramps
      - 1.25
      - 1.507
      - 11.31
      - us
      - at most 100
-     - extracted, run V6
+     - extracted, run V7
    * - Supply current at zero input, chopper running
      - 41.91
      - 41.91
      - 41.91
      - uA
      - at most 150
-     - extracted, run V6
+     - extracted, run V7
    * - input noise 1u, 0.01 Hz to 1 kHz
      - 6.41
      - 7.44
@@ -341,9 +355,7 @@ chopping frequency stands in for what the chopped amplifier leaves.
 
 .. generated by tools/datasheet.py: end
 
-The range-change rows have no figure in run V6, whose ss run of that bench timed out. Run V5 read 330,
-510 and 194 us of settling and 23.1, 15.9 and 22.3 mV of glitch at tt, ss and ff, and rows that are not
-met are listed in the README with the open items.
+Rows that are not met are listed in the README with the open items.
 
 Supply rejection is given as the input-referred current per mV of ripple on VDD, read at 1 kHz from
 OUT over the run's own R_T. It comes from benches/supply_ac.sp (.ac with the chopper still in phase 1) and
@@ -473,7 +485,7 @@ that it removes is the residual offset voltage that chopping leaves (18.7 to 24.
 over R_T, less the current that the chopper pumps and the switches leak into WE: -0.026 to -0.088 nA in
 the 1 uA range and 0.095 to 0.249 nA in the 10 uA range over the corners without mismatch (Model, Offset
 and ripple, which holds these figures against the offset rows). With mismatch the transistors give up to
-0.73 nA in the 10 uA range (mean plus 3 sigma, runs V5 and V6). The offset moves by at most 0.29 pA/K in
+0.73 nA in the 10 uA range (mean plus 3 sigma, runs V5, V6 and V7). The offset moves by at most 0.29 pA/K in
 the 1 uA range and 0.50 pA/K in the 10 uA range at tt between -20 and 85 C (doc/records/drift.csv, from
 chopper_pump at -20 and 85 C in build/records_drift and the model bench at the same temperatures in
 build/records_drift_model), so a change of 10 K after calibration leaves under 5 pA. That drift is without

@@ -133,7 +133,8 @@ Offset and ripple
 
 The model's offset with the specification's cell on WE (offset_1u_na and offset_10u_na in
 doc/records/records.csv, from ``make records`` on commit 5fa7728: the model bench at each corner in
-build/records and chopper_pump in build/records_pump) is held against the offset rows of run V6: the mean
+build/records and chopper_pump in build/records_pump) is held against the offset rows of run V6 (run V7 gave the same offset_10u figures to the last
+digit): the mean
 of the 30 mismatch samples (29 at ff in the 1 uA range, where sample 3 stops) with its standard error,
 read from each sample's post.log. The offset rows' two ranges also give the residual voltage and the
 pumped current that the whole circuit shows, if both ranges share them: their difference is

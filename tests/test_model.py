@@ -350,3 +350,22 @@ def test_drift_takes_the_steepest_slope(order):
     assert offsets["1u"][0] == pytest.approx(0.0, abs=1e-18)
     expected = max(order[0] / 47, abs(order[1] - order[0]) / 58)
     assert slopes["1u"] == pytest.approx(expected, rel=1e-9)
+
+
+# CPU TABLE OF THE VERIFICATION DOCUMENT
+
+import verification  # noqa: E402
+
+
+def test_cpu_counts_deck_and_command_benches(tmp_path):
+    import os
+    for bench, start, end, seconds in (("offset_1u", "run.sp", "run.log", 30.0),
+                                       ("model", "command.log.cmd", "command.log", 45.0)):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        for name, time in ((start, 1000.0), (end, 1000.0 + seconds)):
+            (folder / name).write_text("")
+            os.utime(folder / name, (time, time))
+    found = verification.cpu(tmp_path)
+    assert found["offset_1u"] == [1, pytest.approx(30.0)]
+    assert found["model"] == [1, pytest.approx(45.0)]

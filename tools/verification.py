@@ -46,14 +46,16 @@ def summary(values):
 
 
 def cpu(folder):
-    """{bench: (runs, seconds)} from the run folders' file times; each run is one ngspice thread."""
+    """{bench: (runs, seconds)} from the run folders' file times; each run is one ngspice thread. A deck
+    bench's run goes from run.sp to run.log, a command bench's from its command file to its log."""
     found = defaultdict(lambda: [0, 0.0])
-    for deck in (folder / "spec").glob("*/*/run.sp"):
-        log = deck.with_name("run.log")
-        if log.exists():
-            bench = deck.parent.parent.name
-            found[bench][0] += 1
-            found[bench][1] += max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
+    for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        for deck in (folder / "spec").glob(f"*/*/{start}"):
+            log = deck.with_name(end)
+            if log.exists():
+                bench = deck.parent.parent.name
+                found[bench][0] += 1
+                found[bench][1] += max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
     return found
 
 
