@@ -63,8 +63,9 @@ def zero_calibration(model, name, generator):
 
 
 def calibration_rms(model, name, generator, draws=CALIBRATION_DRAWS):
-    """Rms error of the stored zero over independent calibrations, A. Offset and ripple cancel exactly,
-    so each draw's error is its noise, and one draw alone would be a single value of a random one."""
+    """Rms error of the stored zero over independent calibrations, A. The ripple cancels in each pair and
+    the offset's output is taken off, so each draw's error is its noise; one draw alone would be a single
+    value of a random one."""
     errors = [zero_calibration(model, name, generator) - model.output(name, model.offset_current(name))
               for _ in range(draws)]
     return float(np.sqrt(np.mean(np.square(errors)))) / model.transimpedance(name)
