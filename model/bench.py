@@ -19,8 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 RANGES = {"1u": ("high", 1e-6), "10u": ("low", 10e-6)}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-# The whole circuit takes the shared starting guesses of the benches, the chopped run their numerics
-EXTRA = {"transimpedance": ["nodeset.inc"], "residual": ["transient.inc"]}
+# The whole circuit takes the shared starting guesses of the benches, the amplifier decks their own, and
+# the chopped run the chopped benches' numerics
+EXTRA = {"transimpedance": ["nodeset.inc"], "amplifier": ["model/amplifier_start.inc"],
+         "residual": ["model/amplifier_start.inc", "transient.inc"]}
 
 # A singular first Newton step is normal here, since gmin stepping follows it
 FAILURES = ("Error", "error:", "Timestep too small", "aborted", "checkvalid", "stepping failed", "no convergence")

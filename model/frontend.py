@@ -6,6 +6,7 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 CHOP_HZ = 100e3
+NOISE_LOW = 0.01  # Hz, lower edge of the specification's noise band
 
 # The specification's electrode, a Randles cell
 CELL_RS = 1e3
@@ -104,11 +105,11 @@ class FrontEnd:
         cell = 4 * BOLTZMANN * self.temperature * np.real(cell_admittance(frequency))
         return string + lowpass + amplifier + cell
 
-    def input_noise_rms(self, name, low=0.01, high=1e3, points=2001):
+    def input_noise_rms(self, name, low=NOISE_LOW, high=1e3, points=2001):
         frequency = np.logspace(np.log10(low), np.log10(high), points)
         return np.sqrt(np.trapezoid(self.input_noise_density(name, frequency), frequency))
 
-    def dynamic_range_db(self, name="1u", low=0.01, high=1e3):
+    def dynamic_range_db(self, name="1u", low=NOISE_LOW, high=1e3):
         """Full-scale sine rms over the integrated input noise."""
         sine_rms = self.ranges[name].full_scale / np.sqrt(2)
         return 20 * np.log10(sine_rms / self.input_noise_rms(name, low, high))
@@ -117,9 +118,11 @@ class FrontEnd:
 
     def noise_record(self, name, rate, count, seed):
         """Input-referred noise samples at the ADC rate, shaped to the density above (1/f included). The
-        record is cut from one four times as long, so that its mean is not forced to zero."""
+        record is cut from one that holds frequencies down to the noise band's lower edge (100 s or more)
+        and is at least four times as long. Its mean is zero, so a piece of it, a fraction a of the whole,
+        has a mean with 1 - a of its variance: a calibration of half a second keeps 99.5 % of it."""
         generator = np.random.default_rng(seed)
-        length = 4 * count
+        length = max(4 * count, 2 * int(np.ceil(rate / NOISE_LOW / 2)))
         frequency = np.fft.rfftfreq(length, 1 / rate)
         density = np.zeros_like(frequency)
         density[1:] = self.input_noise_density(name, frequency[1:])

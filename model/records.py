@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.frontend import CHOP_HZ, FrontEnd, Range  # noqa: E402
+from model.frontend import CHOP_HZ, NOISE_LOW, FrontEnd, Range  # noqa: E402
 
 FARADAY = 96485.33212
 GAS = 8.314462618
@@ -23,7 +23,6 @@ CALIBRATION_PAIRS = {"1u": 256, "10u": 1024}
 UP_FRACTION = 0.9                # of the 1 uA range's full scale
 DOWN_FRACTION = 0.8
 SETTLE = 1e-3                    # pairs dropped after a RANGE edge, and no range decision taken on them
-CALIBRATION_DRAWS = 200          # independent calibrations for the rms of the stored zero
 
 
 def load(path):
@@ -62,13 +61,19 @@ def zero_calibration(model, name, generator):
     return pair_means(samples(model, name, np.zeros(2 * CALIBRATION_PAIRS[name]), generator)).mean()
 
 
-def calibration_rms(model, name, generator, draws=CALIBRATION_DRAWS):
-    """Rms error of the stored zero over independent calibrations, A. The ripple cancels in each pair and
-    the offset's output is taken off, so each draw's error is its noise; one draw alone would be a single
-    value of a random one."""
-    errors = [zero_calibration(model, name, generator) - model.output(name, model.offset_current(name))
-              for _ in range(draws)]
-    return float(np.sqrt(np.mean(np.square(errors)))) / model.transimpedance(name)
+def calibration_rms(model, name):
+    """Rms error of the stored zero, A: the model's input noise density through the mean of the
+    calibration's M samples a period T apart, |sin(pi f M T) / (M sin(pi f T))|^2, from the noise band's
+    lower edge to half the sample rate, the band in which the records' noise is synthesised. The ripple
+    cancels in each pair and the offset is what the zero stores, so the noise is all of the error."""
+    count = 2 * CALIBRATION_PAIRS[name]
+    rate = 1 / SAMPLE_PERIOD
+    lobe = rate / count
+    frequency = np.unique(np.concatenate([np.geomspace(NOISE_LOW, lobe, 400),
+                                          np.linspace(lobe, rate / 2, 32 * count + 1)]))
+    phase = np.pi * frequency / rate
+    response = (np.sin(count * phase) / (count * np.sin(phase))) ** 2
+    return float(np.sqrt(np.trapezoid(model.input_noise_density(name, frequency) * response, frequency)))
 
 
 # CELL CURRENTS
@@ -187,7 +192,7 @@ def cyclic_voltammetry(model, case, seed):
             "peak_anodic_error_pct": float((estimates[valid].max() / reference[valid].max() - 1) * 100),
             "peak_cathodic_error_pct": float((estimates[valid].min() / reference[valid].min() - 1) * 100),
             "range_edges": int(sum(a != b for a, b in zip(selected, selected[1:]))),
-            **{f"calibration_rms_{name}_pa": calibration_rms(model, name, generator) * 1e12 for name in zeros},
+            **{f"calibration_rms_{name}_pa": calibration_rms(model, name) * 1e12 for name in zeros},
             "noise_flat_pa": float(np.std((estimates - reference)[flat]) * 1e12),
         },
     }

@@ -86,7 +86,7 @@ def test_residual_voltage_reads_over_the_transimpedance(resistance, residual):
 def test_residual_voltage_drives_the_cell_as_well():
     model = front_end(1e5, residual_offset=20e-6, pump_current=0.0)
     extra = model.offset_with_cell("1u") - model.offset_current("1u")
-    assert extra == pytest.approx(20e-6 / 1.001e6, rel=1e-9)
+    assert extra == pytest.approx(20e-6 / 1.001e6, rel=1e-9, abs=0)
 
 
 def test_offset_needs_the_pumping_run():
@@ -134,7 +134,14 @@ def test_cell_noise_follows_its_temperature():
 def test_noise_record_has_the_density_of_the_model():
     model = front_end(stage={"string_noise": 1e-24})
     record = model.noise_record("1u", rate=1000.0, count=2**16, seed=1)
-    assert np.var(record) == pytest.approx(1e-24 * 500, rel=0.05)
+    assert np.var(record) == pytest.approx(1e-24 * 500, rel=0.05, abs=0)
+
+
+def test_mean_of_a_short_noise_record_keeps_its_variance():
+    # white noise: the mean of 512 samples has the variance of one sample over 512
+    model = front_end(stage={"string_noise": 1e-24})
+    means = [model.noise_record("1u", rate=1000.0, count=512, seed=seed).mean() for seed in range(400)]
+    assert np.sqrt(np.mean(np.square(means))) == pytest.approx(math.sqrt(1e-24 * 500 / 512), rel=0.08, abs=0)
 
 
 # FITS
@@ -325,19 +332,21 @@ def test_characteristics_fail_on_a_missing_run(tmp_path):
         datasheet.characteristics(tmp_path / "values.csv", {}, "X")
 
 
-def test_calibration_mean_keeps_its_noise():
-    model = front_end(pump_current=0.0, stage={"string_noise": 1e-24})
-    errors = [records.zero_calibration(model, "1u", np.random.default_rng(seed)) / 1e6 for seed in range(40)]
-    expected = math.sqrt(1e-24 * 1 / records.SAMPLE_PERIOD / 2 / (2 * records.CALIBRATION_PAIRS["1u"]))
-    assert np.std(errors) == pytest.approx(expected, rel=0.35)
-
-
 @pytest.mark.parametrize("density", [1e-24, 4e-24])
-def test_calibration_rms_is_the_noise_over_the_root_of_the_samples(density):
+def test_calibration_rms_is_white_noise_over_the_root_of_the_samples(density):
     model = front_end(pump_current=1e-9, residual_offset=30e-6, stage={"string_noise": density})
-    expected = math.sqrt(density / records.SAMPLE_PERIOD / 2 / (2 * records.CALIBRATION_PAIRS["1u"]))
-    rms = records.calibration_rms(model, "1u", np.random.default_rng(3))
-    assert rms == pytest.approx(expected, rel=0.15)
+    # the sample mean's response integrates to half the rate over the samples; the band starts at 0.01 Hz
+    count = 2 * records.CALIBRATION_PAIRS["1u"]
+    expected = math.sqrt(density * (1 / records.SAMPLE_PERIOD / 2 / count - records.NOISE_LOW))
+    assert records.calibration_rms(model, "1u") == pytest.approx(expected, rel=1e-4, abs=0)
+
+
+def test_calibration_rms_agrees_with_repeated_calibrations():
+    model = front_end(pump_current=0.0, stage={"string_noise": 1e-24, "string_flicker": 1e-24})
+    zero = model.output("1u", 0.0)
+    errors = [records.zero_calibration(model, "1u", np.random.default_rng(seed)) - zero for seed in range(60)]
+    measured = np.sqrt(np.mean(np.square(errors))) / model.transimpedance("1u")
+    assert measured == pytest.approx(records.calibration_rms(model, "1u"), rel=0.25, abs=0)
 
 
 @pytest.mark.parametrize("order", [(1e-10, 3e-10), (3e-10, 1e-10)])
