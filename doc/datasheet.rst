@@ -416,7 +416,7 @@ own R_T, so the records show what the zero-input calibration leaves, not the gai
 doc/records/records.csv holds each record's summary, and doc/records/records_tt.png (and _ss, _ff) its
 plots. From the model bench at tt, ss and ff (build/records) and chopper_pump of signoff/core.toml at the
 same corners (build/records_pump, 0.073, 0.039 and 0.109 nA), both run by ``make records`` on commit
-5fa7728:
+e1d91b0:
 
 .. list-table::
    :header-rows: 1
@@ -432,31 +432,31 @@ same corners (build/records_pump, 0.073, 0.039 and 0.109 nA), both run by ``make
    * - The same after calibration (nA)
      - -0.0002
      - -0.0002
-     - -0.0003
+     - -0.0002
    * - Noise of the pair means in the last 10 s (pA rms)
      - 7.7
      - 6.7
      - 9.3
    * - Cyclic voltammetry, anodic peak error (%)
-     - 0.0015
-     - 0.0012
-     - 0.0021
+     - 0.0011
+     - 0.0009
+     - 0.0014
    * - Cathodic peak error (%)
-     - 0.0022
-     - 0.0016
-     - 0.0032
+     - 0.0014
+     - 0.0011
+     - 0.0020
    * - RANGE edges in the sweep
      - 4
      - 4
      - 4
-   * - Calibration error, 1 uA range, rms of 200 calibrations (pA)
-     - 0.31
-     - 0.26
-     - 0.39
-   * - Calibration error, 10 uA range, rms of 200 calibrations (pA)
-     - 0.87
-     - 0.67
-     - 1.18
+   * - Calibration error, 1 uA range, rms (pA)
+     - 0.41
+     - 0.34
+     - 0.51
+   * - Calibration error, 10 uA range, rms (pA)
+     - 0.98
+     - 0.76
+     - 1.34
 
 The finite-difference couple peaks at 3.962 uA against the Randles-Sevcik 4 uA, since its grid is coarse,
 and the records' errors are taken against the current that the cell gives, not against 4 uA.
@@ -478,9 +478,12 @@ The host calibrates each range once after power-up and again whenever the temper
    in that range before scaling by R_T.
 
 What remains comes from the model at tt, ss and ff (``make records``, table above). The calibration's own
-error is its noise, given as the rms over 200 independent calibrations of the model: 0.26 to 0.39 pA in
-the 1 uA range and 0.67 to 1.18 pA in the 10 uA range. It is less than the pair noise over the root of the
-pairs averaged, because most of the pair noise lies at frequencies that the long mean removes. The offset
+error is its noise, given as an rms: the model's input noise density from 0.01 Hz to half the sample
+rate, through the response of the mean of the calibration's samples. It is 0.34 to 0.51 pA in the 1 uA
+range and 0.76 to 1.34 pA in the 10 uA range. That is less than the pair noise over the root of the pairs
+averaged (0.48 pA at tt in the 1 uA range), because the density rises towards half the sample rate, where
+the OTA's floor meets the cell's and the feedback's admittance, and the long mean passes only the flat
+part below a few hertz. The offset
 that it removes is the residual offset voltage that chopping leaves (18.7 to 24.0 uV over the corners)
 over R_T, less the current that the chopper pumps and the switches leak into WE: -0.026 to -0.088 nA in
 the 1 uA range and 0.095 to 0.249 nA in the 10 uA range over the corners without mismatch (Model, Offset

@@ -260,8 +260,11 @@ the Verification document.
      - The calibration's error in the Datasheet was one draw of the noise (0.27 pA at tt), and the text
        said it was the pair noise over the root of the pairs averaged, which is about 0.48 pA there.
      - moderate
-     - The records give the rms error of the stored zero over 200 independent calibrations, tested on
-       white noise of two densities against that formula.
+     - The records give the rms error of the stored zero, integrated from the model's density through the
+       response of the calibration's sample mean, tested on white noise of two densities against the
+       formula and against repeated calibrations. Those first gave 0.31 pA at tt, a quarter low, because
+       the noise records held nothing below 1.9 Hz (Design failures, Model); they now reach 0.01 Hz, and
+       the figure is 0.41 pA.
      - tests/test_model.py; doc/records/records.csv from make records
    * - M6
      - The host's range rule acted on every pair, including those it drops in the first millisecond after

@@ -269,6 +269,13 @@ Model
 - **Residual offset 40 % high in a bare follower.** With nothing on WE the follower read 28.7 uV at tt;
   with the specification's Randles cell on WE it reads 20.7 uV, since the input switches' charge meets the
   double layer in the whole circuit. The deck carries the cell.
+- **Calibration noise a quarter low.** The noise records were cut from one only four times as long,
+  whose mean is zero and whose lowest frequency was 1.9 Hz for a calibration, so the 200 calibrations'
+  rms read 0.31 pA at tt in the 1 uA range, where the density integrated through the mean's response
+  gives 0.41 (make records on e1d91b0). The records now hold
+  frequencies down to 0.01 Hz, the noise band's edge, and the calibration's rms is integrated from the
+  density through the mean's response. The tests that should have caught it compared values of 1e-13
+  with pytest's default absolute tolerance of 1e-12, so they passed any value; they now set abs = 0.
 - **Pumped current not readable at the chopped benches' tolerances.** With the cell on WE, the follower
   read -0.25 nA into the cell, where 20.7 uV across its 1 MOhm gives +0.02 nA: at abstol 100 pA a
   sub-nanoampere source current is not a figure. The deck reads the

@@ -126,13 +126,14 @@ string and the loop gain is 7.9e6 at tt. The planted fault that feeds the low-pa
 switch (1.17 kOhm at tt) into the whole circuit's R_T, and read -0.121 % in the 1 uA range and -1.204 % in
 the 10 uA range at tt (the same bench at tt on a copy of the project with the fault's patch applied), so
 model_10u catches it. Each model run
-takes about 55 CPU seconds, 38 of them in the residual deck (build/res2_tt, 53 s at tt).
+takes about 50 CPU seconds (2.4 CPU minutes for its three corners in run V7), 17 of them in the residual
+deck (run V7 at tt, from the deck's file times).
 
 Offset and ripple
 ~~~~~~~~~~~~~~~~~
 
 The model's offset with the specification's cell on WE (offset_1u_na and offset_10u_na in
-doc/records/records.csv, from ``make records`` on commit 5fa7728: the model bench at each corner in
+doc/records/records.csv, from ``make records`` on commit e1d91b0: the model bench at each corner in
 build/records and chopper_pump in build/records_pump) is held against the offset rows of run V6 (run V7 gave the same offset_10u figures to the last
 digit): the mean
 of the 30 mismatch samples (29 at ff in the 1 uA range, where sample 3 stops) with its standard error,

@@ -135,7 +135,8 @@ Two commands, from a clone:
 The datasheet, for integrating the IP, is doc/datasheet.rst. `make records` plays the model's
 chronoamperometry and cyclic-voltammetry records at tt, ss and ff into doc/records. On a fresh clone of
 commit c72670f with an empty HOME it took 28 CPU minutes (17 minutes on 2 cores), most of it the drawn
-chopper's pumping, and wrote the committed files unchanged.
+chopper's pumping, and wrote the files committed then unchanged. The files committed now were written by
+`make records` on commit e1d91b0, whose noise records reach down to 0.01 Hz.
 
 `make sim` runs each range at five levels (-FS, -FS/2, zero, +FS/2 and +FS) on the schematic netlists,
 each level a chopped run of 300 us from its own operating point. For each range it prints the settled
