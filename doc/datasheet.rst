@@ -4,8 +4,11 @@ wimsense-tia datasheet
 wimsense-tia is a chopper-stabilized transimpedance amplifier for the amperometric sensor port of a
 microcontroller, on IHP SG13G2. It holds the working electrode (WE) at VCM and gives
 OUT = VCM + R_T x I_WE, where I_WE is positive when current leaves the WE pin into the cell (anodic). The
-RANGE pin selects R_T = 1 MOhm for +-1 uA or 100 kOhm for +-10 uA. The host supplies the chopping clock,
-samples OUT with its own ADC and averages pairs of samples, which cancels the chopping ripple.
+RANGE pin selects R_T = 1 MOhm for +-1 uA or 100 kOhm for +-10 uA. These are typical values. R_T follows
+the rhigh sheet resistance and falls as the temperature rises, from 1.391 MOhm at ss and -20 C to
+0.655 MOhm at ff and 85 C (139.1 to 65.5 kOhm in the 10 uA range, from the model bench at the corners in
+Model, Agreement). The host supplies the chopping clock, samples OUT with its own ADC and averages pairs
+of samples, which cancels the chopping ripple.
 
 ::
 
@@ -477,13 +480,17 @@ The host calibrates each range once after power-up and again whenever the temper
 3. Store and subtract. The host stores the mean code of each range and subtracts it from every later pair
    in that range before scaling by R_T.
 
-What remains comes from the model at tt, ss and ff (``make records``, table above). The calibration's own
-error is its noise, given as an rms: the model's input noise density from 0.01 Hz to half the sample
-rate, through the response of the mean of the calibration's samples. It is 0.34 to 0.51 pA in the 1 uA
-range and 0.76 to 1.34 pA in the 10 uA range. That is less than the pair noise over the root of the pairs
-averaged (0.48 pA at tt in the 1 uA range), because the density rises towards half the sample rate, where
-the OTA's floor meets the cell's and the feedback's admittance, and the long mean passes only the flat
-part below a few hertz. The offset
+The zero calibration removes the offset only. A host that needs the absolute current scales each range
+by an R_T that it has measured with a known current, since R_T can be 34 % below or 39 % above its
+typical value.
+
+What remains of the offset comes from the model at tt, ss and ff (``make records``, table above). The
+calibration's own error is its noise, given as an rms: the model's input noise density from 0.01 Hz to half
+the sample rate, through the response of the mean of the calibration's samples. It is 0.34 to 0.51 pA in
+the 1 uA range and 0.76 to 1.34 pA in the 10 uA range. That is less than the pair noise over the root of
+the pairs averaged (0.48 pA at tt in the 1 uA range), because the density rises towards half the sample
+rate, where the OTA's floor meets the cell's and the feedback's admittance, and the long mean passes only
+the flat part below a few hertz. The offset
 that it removes is the residual offset voltage that chopping leaves (18.7 to 24.0 uV over the corners)
 over R_T, less the current that the chopper pumps and the switches leak into WE: -0.026 to -0.088 nA in
 the 1 uA range and 0.095 to 0.249 nA in the 10 uA range over the corners without mismatch (Model, Offset

@@ -4,7 +4,7 @@ wimsense-tia is a chopper-stabilized resistive-feedback transimpedance amplifier
 port of a microcontroller, as hard analog IP on IHP SG13G2 (sg13_hv MOS, rhigh, rppd and cap_cmim, 3.0 to
 3.6 V, -20 to 85 C). It holds the working electrode (WE) at VCM and gives OUT = VCM + R_T x I_WE, with
 I_WE positive when current leaves the WE pin into the cell. The RANGE pin selects R_T = 1 MOhm (+-1 uA) or
-100 kOhm (+-10 uA).
+100 kOhm (+-10 uA). These are typical values, and the datasheet gives their spread over the corners.
 
 ```
           PH1 PH2                                               RANGE
