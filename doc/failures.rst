@@ -62,13 +62,16 @@ Chopper and bias
   WE side takes about 1 % more charge, and the OTA holds about 109 uV across its gates through every gap.
   Without mismatch the row read 0.639 nA on the schematic and 1.394 nA extracted at ff (``signoff sim
   signoff/tia.toml offset_gap --corner ff --samples 0``, build/gap_ff_sch and build/gap_ff_ext). About
-  half of what the drawing adds comes from OTA rows whose tracks run in name order, so clock tracks lie
-  beside load_1, load_2, top_a and fold_a (4 to 7 fF each). A chopper with its own NOR latch, holding its
-  phase through the gap and breaking a few ns before it makes, with the OTA's signal tracks placed ahead
-  of its clock tracks, read -0.317 to 0.361 nA over 10 samples at ff (build/gap_ff_final10). It was not
-  taken into this build, because ota_follower in the core configuration then had no operating point at
-  ss (ca and cb hang on open switches while the solver searches), and the latch nodes have no starting
-  guesses in the benches yet. The row is open.
+  half of what the drawing adds came from OTA rows whose tracks ran in name order, so clock tracks lay
+  beside load_1, load_2, top_a and fold_a (4 to 7 fF each). Every row now has its own track plan, with the
+  clock tracks above a supply track and each signal pair between equal neighbours (Layout, Matching). The
+  same run without mismatch then read 1.055 nA, against 1.394 nA with the tracks in name order
+  (build/gap_ff_plan and build/gap_ff_names, on the same machine and tools). A chopper with its own NOR
+  latch, holding its phase through the gap and breaking a few ns before it makes, with the OTA's signal
+  tracks placed ahead of its clock tracks, read -0.317 to 0.361 nA over 10 samples at ff
+  (build/gap_ff_final10). It was not taken into this build, because ota_follower in the core configuration
+  then had no operating point at ss (ca and cb hang on open switches while the solver searches), and the
+  latch nodes have no starting guesses in the benches yet. The row is open.
 
 Feedback and low-pass
 ~~~~~~~~~~~~~~~~~~~~~

@@ -28,6 +28,8 @@ edit.
   with one contact.
 - Every diffusion strip and gate contact rises in Metal1 to its net's Metal2 track in the channel above
   the row. Each row has its own channel, so no Metal1 of two rows meets.
+- Each row lists its channel's tracks from the bottom up. The script stops if a net of the row has no
+  track, or if a track names a net that the row does not have.
 - A net that leaves its row runs on a vertical Metal3 spine. A spine takes a via on every track of its
   net that reaches it and a via stack on every tie of its net that it crosses.
 - Ports are labelled on their spines (Metal3 pin) with the schematic's names.
@@ -77,6 +79,12 @@ Matching
   height in each channel.
 - **Channel order.** The pair's channels and the bus are ordered fold_a, ga, tail, gb, fold_b, and the
   sink channels fold_a, VSS, ibn, fold_b, so both gates and both folding nodes have the same neighbours.
+- **Clock tracks.** In the three OTA channels that carry the phase latch, its delays or its controls,
+  the signal tracks are at the bottom and the clock and control tracks above a VDD or VSS track. The
+  signal pairs are ordered src_a, fold_a, casn, fold_b, src_b in the NMOS channel, load_1, top_a, casp,
+  top_b, load_2 in the latch's channel and top_a, load_1, load_gate, load_2, top_b in the PMOS cascode
+  channel, so each half has the same neighbours. The offset with a clock gap fell with this order (Design
+  failures, Chopper and bias).
 
 Wiring capacitance of the extracted netlists of ``signoff run signoff/core.toml`` on commit f08a82b,
 summed over every other net (1.99 pF in the OTA and 51.7 fF in the chopper in all):
@@ -164,8 +172,8 @@ The run took 14.5 CPU minutes (9.1 minutes on two cores), of which the three cho
 Changing the schematic
 ----------------------
 
-- A new device needs a token in a row. If it brings a net that leaves its row, that net needs a place
-  in the bus.
+- A new device needs a token in a row, and each new net a track in that row's list. If the net leaves
+  its row, it also needs a place in the bus.
 - A new width that does not split into the row's finger count on the 10 nm grid stops the script with
   the device's name. Change its count in the row.
 - A device with another width or length than its neighbours needs ``|`` before and after it.

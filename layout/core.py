@@ -102,7 +102,7 @@ class Chain:
 
 
 class Row:
-    def __init__(self, text, tracks=()):
+    def __init__(self, text, tracks):
         self.text, self.tracks = text, [track.split("/") for track in tracks]
 
     def resolve(self, devices):
@@ -128,10 +128,10 @@ class Row:
             chain.size = chain.cell.dbbox_per_layer(layout.layer(*ACTIV))
         nets = {net for chain in self.chains for net in chain.nets() + [f.gate for f in chain.fingers]}
         listed = {net.rstrip("*") for group in self.tracks for net in group}
-        if not self.tracks:
-            self.tracks = [[net] for net in sorted(nets)]
-        elif nets - listed:
+        if nets - listed:
             raise SystemExit(f"row '{self.text}' has no track for {sorted(nets - listed)}")
+        if listed - nets:
+            raise SystemExit(f"row '{self.text}' has tracks for nets it does not have: {sorted(listed - nets)}")
         self.width = sum(chain.size.width() for chain in self.chains) + RUN_GAP * (len(self.chains) - 1)
         self.activ = max(chain.size.height() for chain in self.chains)
         self.height = self.activ + CHANNEL + PITCH * len(self.tracks)
@@ -351,6 +351,9 @@ def chopper():
 # The input pair sits in its own well (its bulk is tail) at the top left, the PMOS of the folded
 # cascode at the top right, and the NMOS below both. Every net that leaves its row runs on a
 # spine in the bus between the two wells.
+# In a channel that carries the latch, its clock and control tracks lie above a supply track, away
+# from the signal tracks, because charge coupled unevenly into the two signal halves at a clock edge
+# is demodulated into offset. Each signal pair has the same neighbours on both halves.
 
 def ota():
     drawing, devices = Drawing("ota"), read_schematic("ota")
@@ -361,12 +364,16 @@ def ota():
     ])
     pmos = Region("VDD", "VDD", [
         Row("xinv1_p xinv3_p | xnand1_pa xnand1_pb xnand2_pb xnand2_pa | xinv4_p xinv2_p | "
-            "xswap_1a xswap_2a xswap_1b xswap_2b | xdelay1a_p xdelay1b_p | xdelay2a_p xdelay2b_p | xdiode_cp"),
+            "xswap_1a xswap_2a xswap_1b xswap_2b | xdelay1a_p xdelay1b_p | xdelay2a_p xdelay2b_p | xdiode_cp",
+            ["load_1", "top_a", "casp", "top_b", "load_2", "VDD", "ctl1b", "ctl2b", "ctl1", "ctl2",
+             "ph1b", "ph2b", "PH1", "PH2", "delay1", "delay1b", "delay2", "delay2b"]),
         "tie",
         Row("xcasp_a*4 xrep_p xrep_drop_p*2 xrep_p xcasp_a*4 | xcasp_b*8 | ~ xload_1*2 xload_2*4 xload_1*2 ~ | "
-            "xbias_p*2 xmirror_cn*2"),
+            "xbias_p*2 xmirror_cn*2",
+            ["ibp", "top_a", "load_1", "load_gate", "load_2", "top_b", "casp", "casn", "rep_p", "bottom",
+             "abp", "gp", "VDD"]),
         "tie",
-        Row("~ xtail*10 ~"),
+        Row("~ xtail*10 ~", ["VDD", "ibp", "tail"]),
     ])
     nmos = Region("VSS", None, [
         Row("~ xsink_a*2 xsink_b*4 xsink_a*2 ~", ["fold_a", "VSS", "ibn", "fold_b"]),
@@ -376,7 +383,10 @@ def ota():
         Row("xbias_n xmirror_cp | xdiode_cn | xdelay1a_n xdelay1b_n | xdelay2a_n xdelay2b_n | "
             "xcasn_a*4 xrep_n xrep_drop_n*2 xrep_n xcasn_a*4 | xcasn_b*8 | "
             "xdemod_1a xdemod_2b xdemod_1b xdemod_2a | "
-            "xinv1_n xinv3_n | xnand1_na xnand1_nb xnand2_nb xnand2_na | xinv4_n xinv2_n"),
+            "xinv1_n xinv3_n | xnand1_na xnand1_nb xnand2_nb xnand2_na | xinv4_n xinv2_n",
+            ["ibn", "casp", "src_a", "fold_a", "casn", "fold_b", "src_b", "load_gate", "rep_n", "bottom",
+             "abn", "gn", "VSS", "ctl1", "ctl2", "ctl1b", "ctl2b", "delay1", "delay1b", "delay2", "delay2b",
+             "nand1", "nand2", "ph1b", "ph2b", "PH1", "PH2"]),
     ])
     prepare(drawing, devices, [pair, pmos, nmos])
     bus = ["VSS", "ibn", "fold_a", "ga", "tail", "gb", "fold_b", "ibp", "casn", "casp", "bottom", "load_gate",
