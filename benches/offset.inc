@@ -8,7 +8,8 @@
 * CIRCUIT
 * The ADC's first acquisition comes after the run, so its sampler only loads OUT. The offset is read as three
 * means over whole chopping periods, from which the measurement extrapolates the settled value. The run's
-* own transimpedance comes from a DC sweep to +FS/2 after the transient, with the clock standing in phase 1.
+* own transimpedance comes from operating points at zero and +FS/2 after the transient, with the clock standing
+* in phase 1.
 xdut vdd 0 we vcm ph1 ph2 range out tia
 xsupply vdd 0 rig_supply
 xvcm vcm 0 rig_vcm
@@ -36,11 +37,14 @@ set wr_vecnames
 wrdata wave.txt out oa
 
 * STATIC TRANSIMPEDANCE
-dc istim 0 $&half $&half
-let static = v(out) - v(vcm)
-let static_zero = static[0]
-let static_point = static[1]
-let static_current = i(vstim)[1] - i(vstim)[0]
+* Two op runs, not a DC sweep, because the sweep found no first point for one ss mismatch sample that op solves
+op
+let static_zero = v(out) - v(vcm)
+let zero_current = i(vstim)
+alter istim dc = $&half
+op
+let static_point = v(out) - v(vcm)
+let static_current = i(vstim) - op1.zero_current
 echo "zero1 zero2 zero3 static_zero static_point static_current" > points.txt
-echo "$&tran1.zero1 $&tran1.zero2 $&tran1.zero3 $&static_zero $&static_point $&static_current" >> points.txt
+echo "$&tran1.zero1 $&tran1.zero2 $&tran1.zero3 $&op1.static_zero $&op2.static_point $&op2.static_current" >> points.txt
 .endc

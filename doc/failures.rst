@@ -109,6 +109,11 @@ Benches
   analysis is not visible from the next. The decks use plain exponents, plot-qualified names or files.
 - **65 s per ratio sample.** Four resets read the kit's models four times. The ratio deck changes the
   current by alter and resets once for the other range.
+- **No static point for one offset sample** (offset_10u at ss, seed 19, in the CI run of commit 7c0aeef,
+  run V9). The chopped transient ran, but the DC sweep that follows it for the run's own R_T reported a
+  singular matrix and failed gmin stepping, source stepping and the transient operating point. An op at
+  the same two currents converged through gmin stepping in 4 s each. The deck now takes its two static
+  points by op and alter, and on seed 18 both methods agree to 1 nV.
 - **Noise analysis refused its input source** ('has no AC value') when the source had no ac on its line.
 - **Chopped transients took 28 s per 150 us** at reltol = 1e-4. At 1e-3 they ran three times faster and
   moved the output averages by 3 uV, but more runs stopped, and even the transient operating point failed
