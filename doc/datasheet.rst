@@ -418,8 +418,8 @@ own R_T, so the records show what the zero-input calibration leaves, not the gai
 
 doc/records/records.csv holds each record's summary, and doc/records/records_tt.png (and _ss, _ff) its
 plots. From the model bench at tt, ss and ff (build/records) and chopper_pump of signoff/core.toml at the
-same corners (build/records_pump, 0.073, 0.039 and 0.109 nA), both run by ``make records`` on commit
-e1d91b0:
+same corners (build/records_pump, 0.073, 0.039 and 0.108 nA), both run by ``make records`` on commit
+7c0aeef:
 
 .. list-table::
    :header-rows: 1
@@ -429,9 +429,9 @@ e1d91b0:
      - ss
      - ff
    * - Chronoamperometry, error of the pair means in the last 10 s before calibration (nA)
-     - -0.0526
-     - -0.0256
-     - -0.0879
+     - -0.0656
+     - -0.0352
+     - -0.1075
    * - The same after calibration (nA)
      - -0.0002
      - -0.0002
@@ -491,17 +491,17 @@ the 1 uA range and 0.76 to 1.34 pA in the 10 uA range. That is less than the pai
 the pairs averaged (0.48 pA at tt in the 1 uA range), because the density rises towards half the sample
 rate, where the OTA's floor meets the cell's and the feedback's admittance, and the long mean passes only
 the flat part below a few hertz. The offset
-that it removes is the residual offset voltage that chopping leaves (18.7 to 24.0 uV over the corners)
-over R_T, less the current that the chopper pumps and the switches leak into WE: -0.026 to -0.088 nA in
-the 1 uA range and 0.095 to 0.249 nA in the 10 uA range over the corners without mismatch (Model, Offset
+that it removes is the residual offset voltage that chopping leaves (5.3 to 10.3 uV over the corners)
+over R_T, less the current that the chopper pumps and the switches leak into WE: -0.035 to -0.100 nA in
+the 1 uA range and -0.003 to 0.041 nA in the 10 uA range over the corners without mismatch (Model, Offset
 and ripple, which holds these figures against the offset rows). With mismatch the transistors give up to
-0.73 nA in the 10 uA range (mean plus 3 sigma, runs V5, V6 and V7). The offset moves by at most 0.29 pA/K in
-the 1 uA range and 0.50 pA/K in the 10 uA range at tt between -20 and 85 C (doc/records/drift.csv, from
+0.73 nA in the 10 uA range (mean plus 3 sigma, runs V5, V6 and V7). The offset moves by at most 0.28 pA/K in
+the 1 uA range and 0.51 pA/K in the 10 uA range at tt between -20 and 85 C (doc/records/drift.csv, from
 chopper_pump at -20 and 85 C in build/records_drift and the model bench at the same temperatures in
-build/records_drift_model), so a change of 10 K after calibration leaves under 5 pA. That drift is without
+build/records_drift_model), so a change of 10 K after calibration leaves about 5 pA. That drift is without
 mismatch, and the offset of a mismatched chopper may drift more.
 
-With the cell connected, WE sits the residual offset voltage from VCM, about 21 uV at tt, which drives
-that voltage over the cell's DC resistance through the cell (0.021 nA for the specification's Randles
+With the cell connected, WE sits the residual offset voltage from VCM, about 7 uV at tt, which drives
+that voltage over the cell's DC resistance through the cell (0.007 nA for the specification's Randles
 cell). That current flows in the cell and is read correctly; the calibration, taken with the cell open,
-does not remove it, and an electrochemical measurement sees it as a potential error of about 21 uV.
+does not remove it, and an electrochemical measurement sees it as a potential error of about 7 uV.

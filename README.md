@@ -136,7 +136,8 @@ The datasheet, for integrating the IP, is doc/datasheet.rst. `make records` play
 chronoamperometry and cyclic-voltammetry records at tt, ss and ff into doc/records. On a fresh clone of
 commit c72670f with an empty HOME it took 28 CPU minutes (17 minutes on 2 cores), most of it the drawn
 chopper's pumping, and wrote the files committed then unchanged. The files committed now were written by
-`make records` on commit e1d91b0, whose noise records reach down to 0.01 Hz.
+`make records` on commit 7c0aeef, whose OTA has its own track plan in every row (37 CPU minutes, beside
+a CI run).
 
 `make sim` runs each range at five levels (-FS, -FS/2, zero, +FS/2 and +FS) on the schematic netlists,
 each level a chopped run of 300 us from its own operating point. For each range it prints the settled
